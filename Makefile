@@ -2,9 +2,9 @@ CELLS := inmux lf_res bank_c2 bank_c3 opamp cmamp comparator dac
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlist test run clean
+.PHONY: all netlist layout test run trim crossings plot clean
 
-all: netlist
+all: netlist layout
 
 netlist: $(NETLISTS)
 
@@ -13,6 +13,23 @@ build/cells/%.spice: cells/%.sch
 	@mkdir -p build/cells $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/cells -N $*.spice $<
 	@test -s $@
+
+# Leaf cells first, then the two levels of the core that place them
+LAYOUTS := opamp cmamp lf_res bank_c3 bank_c2 ctdsm_core_open ctdsm_core
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/ctdsm_core.mag
+
+build/layout/ctdsm_core.mag: $(LAYOUTS:%=layout/%.tcl) layout/bank.tcl
+	@mkdir -p build/layout
+	for cell in $(LAYOUTS); do $(MAGIC) layout/$$cell.tcl > build/layout/$$cell.log 2>&1 || exit 1; done
+	@test -s $@
+
+# Picture of the drawn core, from the GDS that the extraction writes
+PYTHON_EXE ?= /opt/eda/bin/python3
+plot: layout
+	signoff extract signoff/core.toml ctdsm_core
+	$(PYTHON_EXE) layout/plot.py build/extracted/ctdsm_core.gds $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp doc/plots/core_layout.png
 
 clean:
 	rm -rf build
@@ -32,3 +49,15 @@ run: build/.deps netlist
 	  --t0 1e-6 --amplitude 0.5012 --vdd 'v(vdds)' --source 'v(vdds)' 'i(vvdd)' --source 'v(vcms)' 'i(vvcm)' \
 	  --source 'v(vrefps)' 'i(vvrefp)' --source 'v(vrefns)' 'i(vvrefn)' \
 	  --source 'v(vthps)' 'i(vvthp)' --source 'v(vthns)' 'i(vvthn)'
+
+# Trim search at each sign-off corner, then the code table from what it found
+trim: build/.deps netlist
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim signoff/ctdsm.toml trim --corner $$corner --out build/trim/$$corner || exit 1; \
+	done
+	PYTHONPATH=python python3 -m ctdsm.trim write --typical build/trim/tt/spec/trim/tt/command.log \
+	  --high build/trim/ss_cold/spec/trim/ss_cold/command.log --low build/trim/ff_hot/spec/trim/ff_hot/command.log
+
+# Each block's shortest bench at the corner crossings, outside CI
+crossings: build/.deps netlist
+	PYTHONPATH=python python3 -m ctdsm.crossings --out doc/crossings.md

@@ -55,11 +55,8 @@ rc30 c30s c3_0 1k
 * MODULATOR WITH THE COMMON-MODE LOOP BROKEN AT CMFB
 * cmfb is the common-mode amplifier's side of the break, cmfba the opamp's output tail.
 xmux inp inn tstp tstn test ap an vdd 0 inmux
-xres ap an vgp vgn vxp vxn vop von dacp dacn vcm 0 lf_res
-xc2 vxp vxn vop von c2_3 c2_2 c2_1 c2_0 vcm vdd 0 bank_c2
-xc3 vgp vgn vop von c3_3 c3_2 c3_1 c3_0 vcm vdd 0 bank_c3
-xamp vgp vgn vop von cmfba cms ibias vbn vdd 0 opamp
-xcm cms vcm cmfb vbn vdd 0 cmamp
+xcore ap an vgp vgn vgp vgn dacp dacn vop von cmfb cmfba vcm ibias
++ c2_3 c2_2 c2_1 c2_0 c3_3 c3_2 c3_1 c3_0 vdd 0 ctdsm_core_open
 xup von vop vthp vthn clk up upb vdd 0 comparator
 xdn von vop vthn vthp clk dnb dn vdd 0 comparator
 xdac up dn clk vrefp vrefn vcm dacp dacn vdd 0 dac

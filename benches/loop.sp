@@ -25,9 +25,18 @@ ribias vdd ibias 10meg
 vclk clks 0 {vdd}
 rclk clks clk 50
 
-* INPUT
-vinp sigp 0 dc {vcm} ac 0
-vinn sign 0 dc {vcm} ac 0
+* INPUT WITH DC SERVO
+* With the DAC held the loop filter's only DC feedback is through R2, so under
+* mismatch a few mV of offset would clip it. The servo nulls vq through the
+* input's DC level below 1 kHz, outside the modulator.
+bvq vq 0 v = v(von) - v(vop)
+rservo vq vqf 1meg
+cservo vqf 0 16u
+bservo ofs 0 v = -500 * v(vqf)
+bofsp ofsp 0 v = {vcm} + v(ofs) / 2
+bofsn ofsn 0 v = {vcm} - v(ofs) / 2
+vinp sigp ofsp dc 0 ac 0
+vinn sign ofsn dc 0 ac 0
 rsigp sigp inp 100
 rsign sign inn 100
 rtstp vcm tstp 1k
@@ -55,11 +64,8 @@ rc30 c30s c3_0 1k
 * MODULATOR WITH THE LOOP BROKEN AT THE OPAMP INPUTS
 * vgp and vgn are the resonator's side of the break, vgpa and vgna the opamp's.
 xmux inp inn tstp tstn test ap an vdd 0 inmux
-xres ap an vgp vgn vxp vxn vop von dacp dacn vcm 0 lf_res
-xc2 vxp vxn vop von c2_3 c2_2 c2_1 c2_0 vcm vdd 0 bank_c2
-xc3 vgp vgn vop von c3_3 c3_2 c3_1 c3_0 vcm vdd 0 bank_c3
-xamp vgpa vgna vop von cmfb cms ibias vbn vdd 0 opamp
-xcm cms vcm cmfb vbn vdd 0 cmamp
+xcore ap an vgp vgn vgpa vgna dacp dacn vop von cmfb cmfb vcm ibias
++ c2_3 c2_2 c2_1 c2_0 c3_3 c3_2 c3_1 c3_0 vdd 0 ctdsm_core_open
 xup von vop vthp vthn clk up upb vdd 0 comparator
 xdn von vop vthn vthp clk dnb dn vdd 0 comparator
 xdac up dn clk vrefp vrefn vcm dacp dacn vdd 0 dac

@@ -1,4 +1,4 @@
-* dumptail-ctdsm start-up: supply and references ramp from zero in 5 us, clock stopped high
+* dumptail-ctdsm start-up: supply and references ramp from zero in 5 us and in 100 ns, clock stopped high
 .include ../top/ctdsm.spice
 .include ../top/bank_codes.spice
 
@@ -72,7 +72,14 @@ print cm_op cmfb_op > startup_op.txt
 set wr_singlescale
 set wr_vecnames
 save v(xdut.vop) v(xdut.von) v(xdut.xcore.cmfb)
+
+* The slow ramp walks the core through its DC solutions; the fast one kicks the
+* bias and common-mode nodes through their capacitance to vdd.
 tran 0.5n 8u
-wrdata startup.txt v(xdut.vop) v(xdut.von) v(xdut.xcore.cmfb)
+wrdata startup_slow.txt v(xdut.vop) v(xdut.von) v(xdut.xcore.cmfb)
+alterparam tramp = 100n
+reset
+tran 0.2n 4u
+wrdata startup_fast.txt v(xdut.vop) v(xdut.von) v(xdut.xcore.cmfb)
 .endc
 .end

@@ -63,12 +63,47 @@ C {devices/lab_pin.sym} 980 600 0 0 {name=l39 lab=cmfb}
 C {devices/lab_pin.sym} 1020 630 0 0 {name=l40 lab=vss}
 C {devices/lab_pin.sym} 1020 600 0 0 {name=l41 lab=vss}
 T {one tenth of the opamp output tail} 1060 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1500 300 0 0 {name=RL W=0.35 L=180 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1500 270 0 0 {name=l42 lab=dump}
-C {devices/lab_pin.sym} 1500 330 0 0 {name=l43 lab=lag}
-C {devices/lab_pin.sym} 1480 300 0 0 {name=l44 lab=vss}
-T {164 kOhm, puts the lag zero near 1.2 MHz with CL} 1560 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 600 0 0 {name=CL model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 570 0 0 {name=l45 lab=sense}
 C {devices/lab_pin.sym} 1500 630 0 0 {name=l46 lab=lag}
 T {0.8 pF, four times the M3 gate so that M3 is a full diode at the CM crossing} 1560 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1200 0 0 {name=RL1 W=0.35 L=21.65 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 1170 0 0 {name=l100 lab=dump}
+C {devices/lab_pin.sym} 0 1230 0 0 {name=l101 lab=rl_1}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l102 lab=vss}
+T {164 kOhm as 8 x 21.65 um, puts the lag zero near 1.2 MHz with CL} 10 1130 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 160 1200 0 0 {name=RL2 W=0.35 L=21.65 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 160 1170 0 0 {name=l103 lab=rl_1}
+C {devices/lab_pin.sym} 160 1230 0 0 {name=l104 lab=rl_2}
+C {devices/lab_pin.sym} 140 1200 0 0 {name=l105 lab=vss}
+T {segment of RL} 170 1110 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 320 1200 0 0 {name=RL3 W=0.35 L=21.65 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 320 1170 0 0 {name=l106 lab=rl_2}
+C {devices/lab_pin.sym} 320 1230 0 0 {name=l107 lab=rl_3}
+C {devices/lab_pin.sym} 300 1200 0 0 {name=l108 lab=vss}
+T {segment of RL} 330 1130 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 480 1200 0 0 {name=RL4 W=0.35 L=21.65 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 480 1170 0 0 {name=l109 lab=rl_3}
+C {devices/lab_pin.sym} 480 1230 0 0 {name=l110 lab=rl_4}
+C {devices/lab_pin.sym} 460 1200 0 0 {name=l111 lab=vss}
+T {segment of RL} 490 1110 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 640 1200 0 0 {name=RL5 W=0.35 L=21.65 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 640 1170 0 0 {name=l112 lab=rl_4}
+C {devices/lab_pin.sym} 640 1230 0 0 {name=l113 lab=rl_5}
+C {devices/lab_pin.sym} 620 1200 0 0 {name=l114 lab=vss}
+T {segment of RL} 650 1130 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 800 1200 0 0 {name=RL6 W=0.35 L=21.65 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 800 1170 0 0 {name=l115 lab=rl_5}
+C {devices/lab_pin.sym} 800 1230 0 0 {name=l116 lab=rl_6}
+C {devices/lab_pin.sym} 780 1200 0 0 {name=l117 lab=vss}
+T {segment of RL} 810 1110 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 960 1200 0 0 {name=RL7 W=0.35 L=21.65 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 960 1170 0 0 {name=l118 lab=rl_6}
+C {devices/lab_pin.sym} 960 1230 0 0 {name=l119 lab=rl_7}
+C {devices/lab_pin.sym} 940 1200 0 0 {name=l120 lab=vss}
+T {segment of RL} 970 1130 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1120 1200 0 0 {name=RL8 W=0.35 L=21.65 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1120 1170 0 0 {name=l121 lab=rl_7}
+C {devices/lab_pin.sym} 1120 1230 0 0 {name=l122 lab=lag}
+C {devices/lab_pin.sym} 1100 1200 0 0 {name=l123 lab=vss}
+T {segment of RL} 1130 1110 0 0 0.15 0.15 {}

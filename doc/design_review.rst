@@ -23,7 +23,8 @@ the part is not built yet.
      - Loaded UGB budget of 300 MHz, nominal C2 sized for the tt opamp, C2 and
        C3 codes a corner from a trim search.
      - loop bench prints ``f0_mhz`` and ``q`` of vq/vin at the table codes;
-       trim search and model sweep not built yet
+       the trim bench searches all 16 codes at each corner; model sweep not
+       built yet
    * - DR2
      - With the feedback sign left open, +0.5 FS reads a mean code of -0.5 or
        the loop rails.
@@ -31,7 +32,8 @@ the part is not built yet.
      - vq = von - vop, up = (vq > +Vth), up sets dacp to VREFN and dacn to
        VREFP.
      - function bench prints ``mean_code_dc`` (+0.5 expected); the planted
-       swapped-polarity fault is not built yet
+       fault ``swapped_polarity`` (DAC outputs swapped at the top level) must
+       fail ``function_tt``
    * - DR3
      - With the DAC held, 2.5 mV of offset clips the loop filter, so most psrr
        samples are read clipped.
@@ -82,12 +84,13 @@ the part is not built yet.
      - Switches at both plates of every unit, an unselected unit tied to VCM,
        switch parasitics in the load.
      - ``cells/bank_c2.sch`` and ``cells/bank_c3.sch``; loop bench at the
-       table codes (codes 0 and 15 not run yet)
+       table codes; the trim bench fits the resonance at every code from 0
+       to 15
    * - DR10
      - The bank range is short at low RC.
      - degrades margin
-     - Banks span 0.70 to 1.40 of nominal in 4.67 % steps.
-     - bank schematics; trim search not built yet
+     - Banks span 0.70 to 1.40 of nominal in 4.67 % steps (changed by DR15).
+     - trim bench at every corner, and at the crossings by ``make crossings``
    * - DR11
      - The noise split left out Rdac, R1 and R3 and used a noise gain of 2.
      - degrades margin
@@ -116,8 +119,9 @@ These cases were found later by reading the plan and the specification.
      - blocks psrr and extraction claims
      - A core cell that places and routes the five cells, with DRC, LVS and
        extraction, used in every core bench.
-     - not built yet; ``top/ctdsm.spice`` already holds the core as one
-       subcircuit, ``ctdsm_core``
+     - ``layout/ctdsm_core_open.tcl`` and ``layout/ctdsm_core.tcl``;
+       ``signoff/core.toml`` runs DRC, LVS and extraction, and every bench of
+       ``signoff/ctdsm.toml`` simulates the extracted core
    * - DR13
      - A start-up bench that waits for each node to stop moving passes a core
        latched with its outputs at a rail.
@@ -127,3 +131,57 @@ These cases were found later by reading the plan and the specification.
      - startup bench, the project row ``startup_op_cm`` in
        ``signoff/ctdsm.toml``, and ``tests/test_settle.py`` (a latched core
        and an operating point off VCM must both fail)
+
+Review of the first circuit
+---------------------------
+
+The first transistor circuit was read from its netlists and its sign-off runs,
+and the changed plan (matched banks, the core in two levels, two start-up
+ramps) was reviewed again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR14
+     - C2 and C3 were built from unlike MIM squares, so their ratio moved by
+       -1.5 % and +2.3 % over the cap corners and the loop bench read Q = 2.6,
+       5.6 and 118 at ss_cold, tt and ff_hot.
+     - degrades sndr
+     - Both banks from one unit, four units of C2 for each unit of C3 in the
+       fixed part and in every bit, cancellation set by R3, one code for both
+       banks.
+     - project rows ``resonator_q`` (Q at least 10) and
+       ``resonator_q_mismatch`` (at least 5 in 10 samples a corner);
+       ``benches/char/bank_ratio.sp`` prints the extracted C2/C3 at every code
+   * - DR15
+     - tt sat at code 8 and ff_hot needed code 15, the top of the range, and
+       a search that clips there agrees with the table.
+     - degrades margin
+     - Unit sized for the measured tt need, 14 fixed units, range 0.70 to
+       1.45 of tt; the search fails where its best code is 0 or 15.
+     - trim bench and its project row ``trim_table``; ``make crossings`` runs
+       the search at every crossing; ``tests/test_trim.py``
+   * - DR16
+     - A 5 us supply ramp walks every node up with the supply and reads 0 us
+       at every corner, which says nothing of recovery.
+     - measures wrong
+     - Start-up from a 5 us and a 100 ns ramp, the worse time printed, the
+       DR13 checks on both.
+     - startup bench prints ``settle_5000ns_us``, ``settle_100ns_us`` and
+       ``settle_us``; ``tests/test_settle.py``
+   * - DR17
+     - A drawn core whose opamp inputs and tail gate are only joined in the
+       SPICE top level passes DRC and LVS with no loop on a chip.
+     - measures wrong
+     - ``ctdsm_core_open`` holds the cells with both joints open and
+       ``ctdsm_core`` closes them with drawn straps; only the loop and cmloop
+       benches use the open level.
+     - LVS of ``ctdsm_core`` against ``top/ctdsm_core.spice`` (one net at
+       each joint); the planted layout fault ``missing_vg_via`` must fail LVS
+

@@ -105,3 +105,44 @@ def test_garbled_operating_point_fails(generated, run_cli, text):
     op.write_text(text)
     result = run_cli("settle", path, "--vcm", VCM, "--op", op, "--ramp-end", RAMP)
     assert result.returncode != 0 and result.figures == {}
+
+
+def fast_startup(path, tau, latched=False):
+    # a 100 ns ramp, then an exponential recovery of the output CM and cmfb
+    ramp = 100e-9
+    time = np.unique(np.concatenate([np.linspace(0, ramp, 20), ramp + np.geomspace(1e-10, 4e-6, 400)]))
+    after = np.clip(time - ramp, 0, None)
+    scale = np.clip(time / ramp, 0, 1)
+    cm = VCM * scale + 0.3 * np.exp(-after / tau) * (time >= ramp)
+    cmfb = CMFB * scale + 0.1 * np.exp(-after / tau) * (time >= ramp)
+    if latched:
+        cm = np.where(time >= ramp, 0.05, cm)
+    wrdata.write(path, {"time": time, "v(vop)": cm + 0.05, "v(von)": cm - 0.05, "v(cmfb)": cmfb})
+    return path
+
+
+@pytest.mark.parametrize("slow_tau, fast_tau", [(0.4e-6, 0.1e-6), (0.1e-6, 0.4e-6)])
+def test_worse_of_two_ramps_is_the_figure(tmp_path, run_cli, slow_tau, fast_tau):
+    slow = startup(tmp_path / "startup_slow.txt", slow_tau, slow_tau / 2)
+    fast = fast_startup(tmp_path / "startup_fast.txt", fast_tau)
+    result = run_cli("settle", slow, fast, "--vcm", VCM, "--cmfb-op", CMFB, "--ramp-end", RAMP, 100e-9)
+    assert result.returncode == 0, result.stderr
+    expected_slow = 1e6 * slow_tau * np.log(0.2 / 0.01)
+    expected_fast = 1e6 * fast_tau * np.log(0.3 / 0.01)
+    assert result.figures["settle_5000ns_us"] == pytest.approx(expected_slow, rel=0.01)
+    assert result.figures["settle_100ns_us"] == pytest.approx(expected_fast, rel=0.01)
+    assert result.figures["settle_us"] == pytest.approx(max(expected_slow, expected_fast), rel=0.01)
+
+
+def test_latched_fast_ramp_fails(tmp_path, run_cli):
+    slow = startup(tmp_path / "startup_slow.txt")
+    fast = fast_startup(tmp_path / "startup_fast.txt", 0.1e-6, latched=True)
+    result = run_cli("settle", slow, fast, "--vcm", VCM, "--cmfb-op", CMFB, "--ramp-end", RAMP, 100e-9)
+    assert result.returncode != 0 and result.figures == {}
+    assert "startup_fast.txt" in result.stderr
+
+
+def test_ramp_ends_must_pair_with_records(tmp_path, run_cli):
+    slow = startup(tmp_path / "startup_slow.txt")
+    result = run_cli("settle", slow, slow, "--vcm", VCM, "--cmfb-op", CMFB, "--ramp-end", RAMP)
+    assert result.returncode != 0 and result.figures == {}

@@ -1,8 +1,12 @@
-* C2 and C3 bank codes by passive corner (rc_corner 0 typical, 1 high, -1 low)
-* The rc_corner = 1 and -1 codes are first estimates from loop-bench sweeps of
-* equal codes at ss_cold and ff_hot; the trim search replaces them.
-.param c2code = {rc_corner > 0.5 ? 3 : (rc_corner < -0.5 ? 15 : 8)}
-.param c3code = {rc_corner > 0.5 ? 3 : (rc_corner < -0.5 ? 15 : 8)}
+* C2 and C3 bank code by passive corner, written by `make trim` (python -m ctdsm.trim)
+* from the trim bench's search at tt, ss_cold and ff_hot; do not edit by hand.
+.param code_typical = 6
+.param code_high = 2
+.param code_low = 12
+
+.param code = {rc_corner > 0.5 ? code_high : (rc_corner < -0.5 ? code_low : code_typical)}
+.param c2code = {code}
+.param c3code = {code}
 
 * BITS
 .param c2b3 = {floor(c2code / 8)}

@@ -1,15 +1,6 @@
 * dumptail-ctdsm top level
 
-* LOOP-FILTER CORE
-* The cells that are drawn and extracted together: resonator resistors, both
-* capacitor banks, the opamp and its common-mode amplifier.
-.subckt ctdsm_core ap an dacp dacn vop von vcm ibias c2[3] c2[2] c2[1] c2[0] c3[3] c3[2] c3[1] c3[0] vdd vss
-xres ap an vgp vgn vxp vxn vop von dacp dacn vcm vss lf_res
-xc2 vxp vxn vop von c2[3] c2[2] c2[1] c2[0] vcm vdd vss bank_c2
-xc3 vgp vgn vop von c3[3] c3[2] c3[1] c3[0] vcm vdd vss bank_c3
-xamp vgp vgn vop von cmfb cms ibias vbn vdd vss opamp
-xcm cms vcm cmfb vbn vdd vss cmamp
-.ends
+* The loop-filter core, ctdsm_core, is a listed cell of its own (ctdsm_core.spice).
 
 * MODULATOR
 * up = (von - vop > vthp - vthn) and dn = (von - vop < vthn - vthp), taken from

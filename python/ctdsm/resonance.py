@@ -6,12 +6,14 @@ import numpy as np
 from . import cli, wrdata
 
 
-def fit_resonance(frequency, response, span=3.0, iterations=20):
+def fit_resonance(frequency, response, span=3.0, iterations=20, unstable=False):
     """Fit K (1 + s/wz) / (1 + s/(Q w0) + s^2/w0^2) to complex data within span of the peak.
 
     Linear least squares on N - H D, reweighted by the previous denominator
     (Sanathanan-Koerner) so that the relative error of the fit is minimised.
-    Returns f0 (Hz), Q, fz (Hz) and the RMS relative residual.
+    Returns f0 (Hz), Q, fz (Hz) and the RMS relative residual. With unstable set,
+    a pole pair in the right half-plane is returned with a negative Q instead of
+    failing, for searches that only need f0.
     """
     magnitude = np.abs(response)
     peak = int(np.argmax(magnitude))
@@ -33,7 +35,7 @@ def fit_resonance(frequency, response, span=3.0, iterations=20):
         a0, a1, b1, b2 = np.linalg.lstsq(matrix, rhs, rcond=None)[0]
         weight = 1 / np.abs((1 + b1 * s + b2 * s**2) * h)
 
-    if not (b1 > 0 and b2 > 0):
+    if not (b2 > 0 and (b1 > 0 or (unstable and b1 < 0))):
         raise ValueError("the fit has no stable complex pole pair")
     fit = (a0 + a1 * s) / (1 + b1 * s + b2 * s**2)
     return {

@@ -60,13 +60,13 @@ def read_operating_point(path, names=("cm_op", "cmfb_op")):
 
 def parser():
     p = argparse.ArgumentParser(prog="python -m ctdsm.settle", description="Start-up settling time.")
-    p.add_argument("data", help="wrdata file of the startup deck")
+    p.add_argument("data", nargs="+", help="wrdata file of each supply ramp of the startup deck")
     p.add_argument("--vcm", type=float, default=0.9, help="output common-mode target (V)")
     target = p.add_mutually_exclusive_group(required=True)
     target.add_argument("--cmfb-op", type=float, help="cmfb at the operating point (V)")
     target.add_argument("--op", help="file with cm_op and cmfb_op of a separate operating point")
     p.add_argument("--tol", type=float, default=0.01, help="tolerance (V)")
-    p.add_argument("--ramp-end", type=float, default=5e-6, help="end of the supply ramp (s)")
+    p.add_argument("--ramp-end", type=float, nargs="+", required=True, help="end of each record's supply ramp (s), in order")
     p.add_argument("--vop", default="v(vop)")
     p.add_argument("--von", default="v(von)")
     p.add_argument("--cmfb", default="v(cmfb)")
@@ -82,13 +82,27 @@ def main(argv=None):
         if abs(point["cm_op"] - args.vcm) > args.tol:
             raise ValueError(f"the operating point's output CM is {1e3 * (point['cm_op'] - args.vcm):+.1f} mV off VCM")
         cmfb_target = point["cmfb_op"]
-    table = wrdata.read(args.data)
-    common_mode = 0.5 * (table.real(args.vop) + table.real(args.von))
-    errors = {
-        "output common mode": common_mode - args.vcm,
-        "cmfb": table.real(args.cmfb) - cmfb_target,
-    }
-    cli.emit({"settle_us": 1e6 * settle_time(table.scale, errors, args.tol, args.ramp_end)})
+    if len(args.ramp_end) != len(args.data):
+        raise ValueError(f"{len(args.data)} records but {len(args.ramp_end)} ramp ends")
+
+    # Each ramp is held to the same targets, and the slower recovery is the figure.
+    times = []
+    for path, ramp_end in zip(args.data, args.ramp_end):
+        table = wrdata.read(path)
+        common_mode = 0.5 * (table.real(args.vop) + table.real(args.von))
+        errors = {
+            "output common mode": common_mode - args.vcm,
+            "cmfb": table.real(args.cmfb) - cmfb_target,
+        }
+        try:
+            times.append((ramp_end, settle_time(table.scale, errors, args.tol, ramp_end)))
+        except ValueError as error:
+            raise ValueError(f"{path}: {error}") from None
+    figures = {f"settle_{round(1e9 * ramp_end):d}ns_us": 1e6 * time for ramp_end, time in times}
+    if len(figures) != len(times):
+        raise ValueError("two records have the same ramp end")
+    figures["settle_us"] = 1e6 * max(time for _, time in times)
+    cli.emit(figures)
 
 
 if __name__ == "__main__":

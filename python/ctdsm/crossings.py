@@ -1,0 +1,120 @@
+import argparse
+import datetime
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from . import cli, trim
+
+CROSSINGS = ["slow_cold", "fast_hot_low_supply", "slow_cold_passives_low", "fast_hot_passives_high"]
+CODED_BENCHES = ["loop", "cmloop", "startup"]
+BLOCK_BENCHES = ["comparator", "dac", "inmux"]
+OFFSET_CORNERS = ["tt", "ss_cold", "ff_hot"]
+FIGURE = re.compile(r"(\w+)=([^,]+)")
+
+
+def simulate(config, bench, corner, folder, extra=()):
+    """One signoff sim; returns its figure lines, or the failure it printed."""
+    command = ["signoff", "sim", config, bench, "--corner", corner, "--out", str(folder), *extra]
+    process = subprocess.run(command, capture_output=True, text=True)
+    lines = [line for line in process.stdout.splitlines() if line.startswith(f"{bench} {corner}")]
+    if process.returncode != 0 or not lines:
+        text = (process.stdout + process.stderr).strip().splitlines()
+        return None, text[-1] if text else f"exit {process.returncode}"
+    return lines, None
+
+
+def figures(lines):
+    found = {}
+    for line in lines:
+        head, _, body = line.partition(": ")
+        label = "mismatch " if head.endswith("mismatch") else ""
+        for name, value in FIGURE.findall(body):
+            found[label + name] = value.strip()
+    return found
+
+
+def run(args):
+    out = Path(args.build)
+    table = trim.read_table(args.table)
+    rows = []
+    for corner in CROSSINGS:
+        lines, failure = simulate(args.config, "trim", corner, out / corner / "trim")
+        if failure:
+            rc_key = {"slow_cold": "typical", "fast_hot_low_supply": "typical",
+                      "slow_cold_passives_low": "low", "fast_hot_passives_high": "high"}[corner]
+            code = table[rc_key]
+            rows.append((corner, "trim", f"failed: {failure}; benches run at the table code {code}"))
+        else:
+            found = figures(lines)
+            code = int(float(found["code"]))
+            rows.append((corner, "trim", ", ".join(f"{k} {v}" for k, v in found.items() if k != "table_error_codes")))
+        for bench in CODED_BENCHES:
+            lines, failure = simulate(args.config, bench, corner, out / corner / bench, ["--at", f"code={code}"])
+            rows.append((corner, bench, f"failed: {failure}" if failure else
+                         ", ".join(f"{k} {v}" for k, v in figures(lines).items())))
+        for bench in BLOCK_BENCHES:
+            lines, failure = simulate(args.config, bench, corner, out / corner / bench)
+            rows.append((corner, bench, f"failed: {failure}" if failure else
+                         ", ".join(f"{k} {v}" for k, v in figures(lines).items())))
+    offsets = []
+    for corner in OFFSET_CORNERS:
+        lines, failure = simulate(args.config, "comparator_offset", corner, out / corner / "offset",
+                                  ["--samples", str(args.samples)])
+        offsets.append((corner, f"failed: {failure}" if failure else
+                        ", ".join(f"{k} {v}" for k, v in figures(lines).items() if k.startswith("mismatch"))))
+    write(args, rows, offsets)
+
+
+def write(args, rows, offsets):
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                           capture_output=True, text=True).stdout.strip()
+    source = f"commit {commit}" + (" with uncommitted changes" if dirty else "")
+    text = [
+        "# Corner crossings",
+        "",
+        f"Written by `make crossings` (python -m ctdsm.crossings) on {datetime.date.today().isoformat()} "
+        f"from {source}. Every figure is from the schematic netlists of `{args.config}`, "
+        "one run each, outside CI.",
+        "",
+        "The crossings are slow and cold (ss, 1.71 V, -20 C, typical passives), fast and hot at low supply "
+        "(ff, 1.71 V, 85 C, typical passives), slow and cold with low passives, and fast and hot "
+        "(ff, 1.89 V, 85 C) with high passives. The loop, cmloop and startup benches run with the code "
+        "that the trim search finds at that crossing.",
+        "",
+        "| Crossing | Bench | Figures |",
+        "|---|---|---|",
+    ]
+    text += [f"| {corner} | {bench} | {result} |" for corner, bench, result in rows]
+    text += [
+        "",
+        "## Comparator offset",
+        "",
+        f"{args.samples} mismatch samples of the comparator's characterisation deck at each sign-off corner "
+        "(least..greatest and sigma).",
+        "",
+        "| Corner | Figures |",
+        "|---|---|",
+    ]
+    text += [f"| {corner} | {result} |" for corner, result in offsets]
+    Path(args.out).write_text("\n".join(text) + "\n")
+
+
+def parser():
+    p = argparse.ArgumentParser(prog="python -m ctdsm.crossings", description="Corner crossings record.")
+    p.add_argument("--config", default="crossings/crossings.toml")
+    p.add_argument("--table", default="top/bank_codes.spice")
+    p.add_argument("--build", default="build/crossings")
+    p.add_argument("--samples", type=int, default=20)
+    p.add_argument("--out", default="doc/crossings.md")
+    return p
+
+
+def main(argv=None):
+    run(parser().parse_args(argv))
+
+
+if __name__ == "__main__":
+    sys.exit(cli.run(main))

@@ -11,22 +11,30 @@ dumptail-ctdsm is a second-order continuous-time delta-sigma modulator in SKY130
 
 ## Results
 
-Every figure below is from the transistor schematics (kit devices, junction areas and estimated wire loads, no layout yet). They come from the sign-off run that CI makes, `signoff run signoff/ctdsm.toml`, run on a clean clone of commit dbb2661 on 2026-12-21. No figure comes from an extracted layout or from the model yet.
+The loop-filter core (opamp, cmamp, lf_res, bank_c3 and bank_c2) is drawn in Magic and every bench below simulates its capacitance-only extraction. The input mux, the comparators and the DAC are simulated from their schematics, with junction areas and estimated wire loads. The figures come from `signoff run signoff/ctdsm.toml`, run by CI on a clean clone of commit COMMIT on 2026-12-21. None comes from the model yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| function (sinc2/32 error, 250 kHz at -6 dBFS) | at most 2 %FS | 0.43 | 0.62 | 0.43 | function |
-| mean code at +0.5 FS | 0.5 | 0.5 | 0.5 | 0.5 | function |
+| function (sinc2/32 error, 250 kHz at -6 dBFS) | at most 2 %FS | 0.53 | 0.62 | 0.53 | function |
 | power (supply and references) | at most 7 mW at tt | 1.16 | 1.04 | 1.28 | function |
-| loaded UGB of vo/vg | at least 100 MHz | 831 | 1042 | 650 | loop |
-| differential loop phase margin | at least 55 deg | 83.6 | 85.5 | 83.5 | loop |
-| resonance of vq/vin at the table codes, f0 (MHz) / Q | Q of 5 or more expected | 0.568 / 5.6 | 0.565 / 2.6 | 0.575 / 118 | loop |
-| common-mode loop phase margin | at least 50 deg | 70.9 | 70.4 | 73.1 | cmloop |
-| supply rejection at 1 MHz, input-referred, worst of 20 mismatch samples | at least 40 dB | 77.7 | 67.8 | 71.4 | psrr |
-| start-up settling after a 5 us ramp | at most 1 us | 0 | 0 | 0 | startup |
-| output CM at the start-up operating point | 0.89 to 0.91 V | 0.9006 | 0.9007 | 0.9006 | startup |
+| loaded UGB of vo/vg | at least 100 MHz | 259 | 343 | 211 | loop |
+| differential loop phase margin | at least 55 deg | 70.9 | 74.4 | 70.2 | loop |
+| common-mode loop phase margin | at least 50 deg | 80.2 | 81.4 | 74.4 | cmloop |
+| supply rejection at 1 MHz, input-referred, worst of 20 mismatch samples | at least 40 dB | 74.7 | 60.5 | 72.9 | psrr |
+| start-up settling, worse of a 5 us and a 100 ns ramp | at most 1 us | 0.44 | 0.67 | 0.36 | startup |
+| output CM at the start-up operating point | 0.89 to 0.91 V | 0.9007 | 0.9008 | 0.9007 | startup |
+| resonator Q at the table code (project row) | at least 10 | 19.6 | 27.3 | 14.2 | loop |
+| resonator Q, worst of 10 mismatch samples (project row) | at least 5 | 16.3 | 15.0 | 12.5 | loop |
+| bank code found by the trim search / table code | equal | 6 / 6 | 2 / 2 | 12 / 12 | trim |
+| resonance at the table code | 0.577 MHz nearest | 0.571 | 0.580 | 0.582 | trim |
 
-The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -20 C, passives high) and ff_hot (ff, 1.89 V, 85 C, passives low). Power is a row at tt only, and the ss_cold and ff_hot power figures are printed for information. The loop gain itself crosses 0 dB at 407, 481 and 358 MHz, lower than the UGB of vo/vg, because the feedthrough of C3 lifts vo/vg above about 500 MHz. The Q of 2.6 at ss_cold is below the Q of 5 that the design review expects at the table codes, and a one-code step of C2 turns the resonator unstable there. `signoff/pending` lists every part that is still open, the real-number model, the drawn core and the test-mode logic among them.
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -20 C, passives high) and ff_hot (ff, 1.89 V, 85 C, passives low). Power is a row at tt only. The loop gain crosses 0 dB at 147, 206 and 132 MHz, lower than the UGB of vo/vg, because the feedthrough of C3 lifts vo/vg at high frequency. The 100 ns ramp sets the start-up time at every corner; the 5 us ramp reads 0 us.
+
+The loaded UGB is below the plan's 300 MHz budget at tt and ff_hot, because the drawn banks load the opamp's outputs (`doc/failures.md`). signoff judges a row on the cells that a bench instantiates itself, and the benches instantiate the drawn core, so the locked ugb, pm_diff, pm_cm, psrr and startup rows name cells it cannot see. Project rows with the same figures and limits judge them on the core, and `signoff/pending` lists the locked rows with the reason.
+
+`signoff run signoff/core.toml` holds the drawn core to DRC (the kit's KLayout deck and Magic's full rules) and LVS at both levels, and to one row of its own: supply rejection of `ctdsm_core` alone, with the DAC ends held at VCM through 300 Ohm, at least 40 dB in 20 mismatch samples at each corner. The corner crossings and the comparator offset are recorded in `doc/crossings.md`.
+
+![Drawn loop-filter core](doc/plots/core_layout.png)
 
 ## Ports
 
@@ -41,25 +49,31 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -20 C, passives high) and
 | vcm, vrefp, vrefn | reference | 0.9, 1.5 and 0.3 V from the bench |
 | vthp, vthn | reference | VCM + 50 mV and VCM - 50 mV |
 | ibias | bias | 10 uA sunk |
-| c2[3:0], c3[3:0] | input | bank codes, from `top/bank_codes.spice` |
+| c2[3:0], c3[3:0] | input | bank codes, equal for both banks, from `top/bank_codes.spice` (6 at tt, 2 at ss_cold, 12 at ff_hot) |
 | up, dn | output | 1.5-bit code, valid from 2 ns after the rising clock edge |
 | sdo, frame | output | test-mode serial result (not built yet) |
 
 ## Using it
 
-`signoff` is a tool this project needs. It is the project's sign-off command, installed on the machine, and only its last line SIGNOFF PASS means signed off. The other tools are ngspice, xschem and the sky130A kit under `PDK_ROOT`, with Python 3, numpy, matplotlib and pytest from `requirements.txt`.
+`signoff` is a tool this project needs. It is the project's sign-off command, installed on the machine, and only its last line SIGNOFF PASS means signed off. The other tools are ngspice, xschem, Magic, Netgen, KLayout and the sky130A kit under `PDK_ROOT`, with Python 3, numpy, matplotlib and pytest from `requirements.txt`.
 
-- `make run` simulates the modulator at tt and writes `build/run/spectrum.png`, the output spectrum of the 512-clock sine segment with its results table. `doc/plots/spectrum_tt.png` is that plot from the schematic run of 2026-12-21.
-- `make test` netlists every cell from its schematic and runs the measurement-code tests. CI (`.ci/run`) installs what it uses, calls `make test`, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
+- `make layout` draws the five core cells and both levels of the core into `build/layout/` from the Magic scripts in `layout/`.
+- `make test` netlists every cell from its schematic and runs the measurement-code tests. CI (`.ci/run`) installs what it uses, calls `make layout` and `make test`, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
+- `make trim` runs the trim search at tt, ss_cold and ff_hot and writes the code table `top/bank_codes.spice`. The trim bench fails in CI when the table and the search disagree.
+- `make crossings` runs each block's shortest bench at the corner crossings, outside CI, and writes `doc/crossings.md`.
+- `make plot` writes `doc/plots/core_layout.png` from the extracted core's GDS.
+- `make run` simulates the modulator at tt and writes `build/run/spectrum.png`, the output spectrum of the 512-clock sine segment with its results table. `doc/plots/spectrum_tt.png` is that plot from the schematic run of 2026-12-21, before the core was drawn.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one xschem schematic a leaf cell, with the reason for each size beside the device |
-| `top/` | the hand-written top level and the bank-code table |
-| `benches/` | the ngspice decks of the sign-off rows; `benches/char/` holds block characterisation decks |
-| `python/ctdsm/` | measurement code: sinc2 comparison, power, Tian loop gain and phase margin, resonance fit, start-up settling, an ideal model |
-| `tests/` | pytest tests of the measurement code |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `top/` | the hand-written top level, the two levels of the core as netlists, and the bank-code table that `make trim` writes |
+| `layout/` | one Magic script a drawn cell, and one for each level of the core |
+| `benches/` | the ngspice decks of the sign-off rows and the benches both configurations share; `benches/char/` holds block characterisation decks |
+| `crossings/` | the configuration of the corner crossings, run by `make crossings` |
+| `python/ctdsm/` | measurement code: sinc2 comparison, power, Tian loop gain and phase margin, resonance fit, start-up settling, trim search, an ideal model |
+| `tests/` | pytest tests of the measurement code, and the planted faults in `tests/faults/` |
+| `signoff/` | the sign-off configurations (`ctdsm.toml` for the modulator, `core.toml` for the drawn core), the locked limits and the pending list |
 | `doc/` | design review table and design-failure log |

@@ -61,3 +61,58 @@ Each entry is a failure met while building, with its cause and the fix taken.
 - Failure: the 576-clock function transient took 18 minutes at tt.
 - Cause: a print step of 20 ps also capped the time step at 20 ps.
 - Fix: a 100 ps print step, which leaves the step to the error control and breakpoints. The run takes under 6 minutes and the figures moved by less than 0.1 % FS.
+
+## Resonator Q spread over the capacitor corners
+- Failure: with equal codes the loop bench read Q = 2.6 at ss_cold, 5.6 at tt and 118 at ff_hot, and one C2 code more made the resonator unstable at ss_cold.
+- Cause: C3 was built from 4.22 um and C2 from 8.36 um MIM squares. The kit's perimeter term moves from 0.03 to 0.35 fF/um over the cap corners while the area term moves by 11 %, so the unit ratio, and with it the cancellation of the first-order term, moved by -1.5 % and +2.3 %.
+- Fix: both banks are built from one 4.5 um unit, with four units of C2 for every unit of C3 in the fixed part and in every bit, so C2/C3 is exactly 4 at every corner and code. The cancellation is set by the resistor ratio (R1 = 34.4k, R2 = 804k, R3 = 12.0k).
+
+## Bank range centred too high
+- Failure: tt sat at code 8 with 15 fixed units, so ff_hot already needed code 15, the top of the range.
+- Cause: the unit had been sized for the ideal C3 of 0.82 pF, while the real opamp's finite gain raises the resonance and needs about 0.86 pF at tt.
+- Fix: 14 fixed units and a 43 fF unit put tt at code 6, ss_cold at code 2 and ff_hot at code 12, each at least two codes inside the range.
+
+## Trim search stopped at an unstable code
+- Failure: the first trim search failed at tt because the fit of code 15 found no stable pole pair.
+- Cause: the damping that the finite opamp bandwidth adds falls as C3 grows, so at code 15 the first-order term changes sign and the resonator's poles cross into the right half-plane. The search only needs each code's resonance frequency.
+- Fix: the fit returns such a pole pair with a negative Q when the caller asks for it (the trim search does); the loop bench still fails on one.
+
+## Trim deck wrote one file for every code
+- Failure: the trim deck's loop over codes left a single file named `trim_`.
+- Cause: ngspice read `$code_now.txt` as a variable named `code_now.txt`.
+- Fix: the file name is written `trim_{$code_now}.txt`.
+
+## lf_res layout spacing
+- Failure: Magic's DRC of the first lf_res layout found met3.2 and capm.11 errors.
+- Cause: the via2 and via3 landing pads on the vx line left a 0.2 um met3 gap, and C1's capm sat 1.12 um from the vx met3 line, where 1.34 um is needed.
+- Fix: one 0.6 um met3 pad covers both vias, and C1 moved out by 0.4 um.
+
+## Resonator Q lost in the extracted core
+- Failure: with the drawn core the loop bench read Q = 7.6 at tt and the trim search found Q of 4 to 14, changing from code to code.
+- Cause: in the extracted banks C2/C3 fell from 4 to between 3.93 and 3.98 and moved with the code (`benches/char/bank_ratio.sp`). Each bit's top-plate wiring ran beside bottom-plate wiring and buses, which added 13 % to the bits of bank_c3 and 8 % to those of bank_c2.
+- Fix: the switch row and the bus stack of both banks are split by plate, with vss between them and under the crossings. The extracted ratio is now 4.0003 to 4.0010 over all 16 codes.
+
+## Bank range moved by the drawn wiring
+- Failure: with the extracted core tt needed code 3 and ss_cold code 0.
+- Cause: the plate wiring adds about 2.3 fF to every 43 fF unit, and the extra load lowers the opamp's bandwidth, which lowers the resonance further.
+- Fix: the unit is now 4.2 um (about 38 fF of MIM plus 2 fF of wiring), which puts tt, ss_cold and ff_hot at codes 6, 2 and 12 again. R3 went from 12.0k to 12.04k (segments of 24.92 um) to centre the cancellation on the extracted core.
+
+## Opamp bandwidth loaded down by the banks
+- Failure: the loaded UGB of vo/vg fell from about 870 MHz on the schematic to 211 to 343 MHz in the drawn core, below the plan's 300 MHz budget at tt and ff_hot.
+- Cause: the banks' plate and bus capacitance to vss loads vo directly and through C2 at vx. A trial that doubled the opamp's output stage (the schematic opamp among the first drawn banks, tt, code 6) raised the UGB to 549 MHz but lowered Q from 7.9 to 4.3, so it was not taken further.
+- Fix: none yet. The ugb row (at least 100 MHz) is met at every corner, and the budget item is listed in `signoff/pending`.
+
+## Function runs slower on the extracted core
+- Failure: the function bench at each corner took about 24 minutes, close to its 25-minute time-out.
+- Cause: the extraction has every finger, MIM unit and resistor segment as its own device (about 290 MOSFETs and 410 MIMs in the core against about 100 and 60 in the schematic), so each Newton iteration costs about 2.5 times as much. The number of time points did not change.
+- Fix: the bench's time-out is 60 minutes.
+
+## Drawn opamp and cmamp
+- Failure: instances sat off-centre, gate contacts on one side shifted the diffusion, multi-finger L = 0.25 devices alternated their gate contacts, and the first LVS found two tail2 halves never joined and a missing tail1 via.
+- Cause: the generator places an instance by its abutment box, which for a MIM lies 0.73 um off the cell origin, and its multi-finger devices alternate gate contacts.
+- Fix: the script reads the abutment box and compensates, puts gate contacts on both sides with source and drain on metal2, closes MT2's gate in a metal1 loop, and joins the tail halves with a crossing line. End dummies have their gates on tail1 so that LVS drops them.
+
+## Drawn banks
+- Failure: multi-finger switches blocked their drain and source lines, vgp and vgn differed by 24 fF, and after the plate split DRC found nwell.2a and hvi.5 at the centre block.
+- Cause: the generator alternates gate contacts on multi-finger L = 0.15 devices, the p buses were grouped above the n buses, and the bottom-plate PMOS island sat 0.65 um from the centre block's n-well.
+- Fix: wide switches are parallel single-finger devices of at most 4 um, p and n buses alternate by bit, and the row-to-centre gap is 1.3 um.
