@@ -31,7 +31,7 @@ C {sky130_fd_pr/res_high_po_1p41.sym} 400 0 0 0 {name=R1p[1:5] L=28.67 model=res
 C {devices/lab_pin.sym} 400 -30 0 0 {name=l7 lab=vgp,r1p[1:4]}
 C {devices/lab_pin.sym} 400 30 0 0 {name=l8 lab=r1p[1:4],vxp}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l9 lab=vss}
-T {34.4k as 5 segments of 28.67 um, with C3 0.82p sets the resonator} 440 -50 0 0 0.2 0.2 {}
+T {34.4k as 5 segments of 28.67 um, with C3 (0.8p at code 6) sets the resonator} 440 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 600 0 0 0 {name=R2p[1:28] L=27.89 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l10 lab=vxp,r2p[1:27]}
 C {devices/lab_pin.sym} 600 30 0 0 {name=l11 lab=r2p[1:27],vop}
@@ -45,7 +45,7 @@ T {12.04k as 2 segments of 24.92 um, C2/C3 = 4 less the opamp share, set on the 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=C1p W=3.7 L=3.7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 270 0 0 {name=l16 lab=vxp}
 C {devices/lab_pin.sym} 0 330 0 0 {name=l17 lab=vcm}
-T {30f, with bank switches and wire C1 is 0.07p} 40 250 0 0 0.2 0.2 {}
+T {30f MIM, the smallest that matches; bank_c2 plates and wiring add about 0.12p at vx} 40 250 0 0 0.2 0.2 {}
 T {HALF N} 1200 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1200 0 0 0 {name=Rinn[1:8] L=25.93 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=l18 lab=an,rinn[1:7]}
@@ -61,7 +61,7 @@ C {sky130_fd_pr/res_high_po_1p41.sym} 1600 0 0 0 {name=R1n[1:5] L=28.67 model=re
 C {devices/lab_pin.sym} 1600 -30 0 0 {name=l24 lab=vgn,r1n[1:4]}
 C {devices/lab_pin.sym} 1600 30 0 0 {name=l25 lab=r1n[1:4],vxn}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l26 lab=vss}
-T {34.4k as 5 segments of 28.67 um, with C3 0.82p sets the resonator} 1640 -50 0 0 0.2 0.2 {}
+T {34.4k as 5 segments of 28.67 um, with C3 (0.8p at code 6) sets the resonator} 1640 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1800 0 0 0 {name=R2n[1:28] L=27.89 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1800 -30 0 0 {name=l27 lab=vxn,r2n[1:27]}
 C {devices/lab_pin.sym} 1800 30 0 0 {name=l28 lab=r2n[1:27],von}
@@ -75,4 +75,4 @@ T {12.04k as 2 segments of 24.92 um, C2/C3 = 4 less the opamp share, set on the 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 300 0 0 {name=C1n W=3.7 L=3.7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 270 0 0 {name=l33 lab=vxn}
 C {devices/lab_pin.sym} 1200 330 0 0 {name=l34 lab=vcm}
-T {30f, with bank switches and wire C1 is 0.07p} 1240 250 0 0 0.2 0.2 {}
+T {30f MIM, the smallest that matches; bank_c2 plates and wiring add about 0.12p at vx} 1240 250 0 0 0.2 0.2 {}

@@ -1,6 +1,5 @@
 comparator characterisation: delay, decision, power and kickback
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
 .param vdd=1.8
 
 .include build/cells/comparator.spice

@@ -1,6 +1,5 @@
 dac characterisation: switch resistance, pulse area, return time and power
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
 .param vdd=1.8
 
 .include build/cells/dac.spice

@@ -1,6 +1,5 @@
 inmux characterisation: switch resistance, off isolation and third harmonic
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
 .param vdd=1.8
 .option reltol=1e-5
 

@@ -3,6 +3,7 @@ import datetime
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import cli, trim
@@ -11,6 +12,8 @@ CROSSINGS = ["slow_cold", "fast_hot_low_supply", "slow_cold_passives_low", "fast
 CODED_BENCHES = ["loop", "cmloop", "startup"]
 BLOCK_BENCHES = ["comparator", "dac", "inmux"]
 OFFSET_CORNERS = ["tt", "ss_cold", "ff_hot"]
+PASSIVES = {"slow_cold": "typical", "fast_hot_low_supply": "typical",
+            "slow_cold_passives_low": "low", "fast_hot_passives_high": "high"}
 FIGURE = re.compile(r"(\w+)=([^,]+)")
 
 
@@ -19,6 +22,9 @@ def simulate(config, bench, corner, folder, extra=()):
     command = ["signoff", "sim", config, bench, "--corner", corner, "--out", str(folder), *extra]
     process = subprocess.run(command, capture_output=True, text=True)
     lines = [line for line in process.stdout.splitlines() if line.startswith(f"{bench} {corner}")]
+    broken = [line for line in lines if not FIGURE.search(line.partition(": ")[2])]
+    if broken:
+        return None, broken[0].partition(": ")[2]
     if process.returncode != 0 or not lines:
         text = (process.stdout + process.stderr).strip().splitlines()
         return None, text[-1] if text else f"exit {process.returncode}"
@@ -35,36 +41,40 @@ def figures(lines):
     return found
 
 
-def run(args):
-    out = Path(args.build)
-    table = trim.read_table(args.table)
+def crossing(args, table, corner):
+    """The trim search at one crossing, then each block's bench there."""
+    out = Path(args.build) / corner
     rows = []
-    for corner in CROSSINGS:
-        lines, failure = simulate(args.config, "trim", corner, out / corner / "trim")
-        if failure:
-            rc_key = {"slow_cold": "typical", "fast_hot_low_supply": "typical",
-                      "slow_cold_passives_low": "low", "fast_hot_passives_high": "high"}[corner]
-            code = table[rc_key]
-            rows.append((corner, "trim", f"failed: {failure}; benches run at the table code {code}"))
-        else:
-            found = figures(lines)
-            code = int(float(found["code"]))
-            rows.append((corner, "trim", ", ".join(f"{k} {v}" for k, v in found.items() if k != "table_error_codes")))
-        for bench in CODED_BENCHES:
-            lines, failure = simulate(args.config, bench, corner, out / corner / bench, ["--at", f"code={code}"])
-            rows.append((corner, bench, f"failed: {failure}" if failure else
-                         ", ".join(f"{k} {v}" for k, v in figures(lines).items())))
-        for bench in BLOCK_BENCHES:
-            lines, failure = simulate(args.config, bench, corner, out / corner / bench)
-            rows.append((corner, bench, f"failed: {failure}" if failure else
-                         ", ".join(f"{k} {v}" for k, v in figures(lines).items())))
-    offsets = []
-    for corner in OFFSET_CORNERS:
-        lines, failure = simulate(args.config, "comparator_offset", corner, out / corner / "offset",
-                                  ["--samples", str(args.samples)])
-        offsets.append((corner, f"failed: {failure}" if failure else
-                        ", ".join(f"{k} {v}" for k, v in figures(lines).items() if k.startswith("mismatch"))))
-    write(args, rows, offsets)
+    lines, failure = simulate(args.config, "trim", corner, out / "trim")
+    if failure:
+        code = table[PASSIVES[corner]]
+        rows.append((corner, "trim", f"failed: {failure}; benches run at the table code {code}"))
+    else:
+        found = figures(lines)
+        code = int(float(found["code"]))
+        rows.append((corner, "trim", ", ".join(f"{k} {v}" for k, v in found.items() if k != "table_error_codes")))
+    for bench in CODED_BENCHES + BLOCK_BENCHES:
+        extra = ["--at", f"code={code}"] if bench in CODED_BENCHES else []
+        lines, failure = simulate(args.config, bench, corner, out / bench, extra)
+        rows.append((corner, bench, f"failed: {failure}" if failure else
+                     ", ".join(f"{k} {v}" for k, v in figures(lines).items())))
+    return rows
+
+
+def offset(args, corner):
+    lines, failure = simulate(args.config, "comparator_offset", corner, Path(args.build) / corner / "offset",
+                              ["--samples", str(args.samples)])
+    return corner, (f"failed: {failure}" if failure else
+                    ", ".join(f"{k} {v}" for k, v in figures(lines).items() if k.startswith("mismatch")))
+
+
+def run(args):
+    table = trim.read_table(args.table)
+    with ThreadPoolExecutor(max_workers=args.workers) as pool:
+        crossings = [pool.submit(crossing, args, table, corner) for corner in CROSSINGS]
+        offsets = [pool.submit(offset, args, corner) for corner in OFFSET_CORNERS]
+        rows = [row for job in crossings for row in job.result()]
+        write(args, rows, [job.result() for job in offsets])
 
 
 def write(args, rows, offsets):
@@ -108,6 +118,7 @@ def parser():
     p.add_argument("--table", default="top/bank_codes.spice")
     p.add_argument("--build", default="build/crossings")
     p.add_argument("--samples", type=int, default=20)
+    p.add_argument("--workers", type=int, default=7, help="signoff sim runs at once")
     p.add_argument("--out", default="doc/crossings.md")
     return p
 

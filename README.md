@@ -11,11 +11,11 @@ dumptail-ctdsm is a second-order continuous-time delta-sigma modulator in SKY130
 
 ## Results
 
-The loop-filter core (opamp, cmamp, lf_res, bank_c3 and bank_c2) is drawn in Magic and every bench below simulates its capacitance-only extraction. The input mux, the comparators and the DAC are simulated from their schematics, with junction areas and estimated wire loads. The figures come from `signoff run signoff/ctdsm.toml`, run by CI on a clean clone of commit COMMIT on 2026-12-21. None comes from the model yet.
+The loop-filter core (opamp, cmamp, lf_res, bank_c3 and bank_c2) is drawn in Magic and every bench below simulates its capacitance-only extraction. The input mux, the comparators and the DAC are simulated from their schematics, with junction areas and estimated wire loads. The figures come from `signoff run signoff/ctdsm.toml`, run by CI (`.ci/run`, with HOME unset) on a clean clone of commit 8bb20d3 on 2026-12-21. None comes from the model yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| function (sinc2/32 error, 250 kHz at -6 dBFS) | at most 2 %FS | 0.53 | 0.62 | 0.53 | function |
+| function (sinc2/32 error, 250 kHz at -6 dBFS) | at most 2 %FS | 0.45 | 0.72 | 0.53 | function |
 | power (supply and references) | at most 7 mW at tt | 1.16 | 1.04 | 1.28 | function |
 | loaded UGB of vo/vg | at least 100 MHz | 259 | 343 | 211 | loop |
 | differential loop phase margin | at least 55 deg | 70.9 | 74.4 | 70.2 | loop |

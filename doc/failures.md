@@ -116,3 +116,13 @@ Each entry is a failure met while building, with its cause and the fix taken.
 - Failure: multi-finger switches blocked their drain and source lines, vgp and vgn differed by 24 fF, and after the plate split DRC found nwell.2a and hvi.5 at the centre block.
 - Cause: the generator alternates gate contacts on multi-finger L = 0.15 devices, the p buses were grouped above the n buses, and the bottom-plate PMOS island sat 0.65 um from the centre block's n-well.
 - Fix: wide switches are parallel single-finger devices of at most 4 um, p and n buses alternate by bit, and the row-to-centre gap is 1.3 um.
+
+## Bank range short at one crossing
+- Failure: `make crossings` found the resonance at 0.581 MHz at code 15 for slow, cold devices with low passives, so the trim search refuses that crossing.
+- Cause: 14 fixed units give a range of 14 to 29 units, and the crossings need about 15 (fast, hot, high passives, code 1) to 29.2 units. The plan's estimate for this crossing was code 14.
+- Fix: none yet; it is listed in `signoff/pending`. Twelve fixed units with a unit about 14 % larger would cover every crossing at codes 1 to 14 and keep the sign-off corners two codes inside the ends.
+
+## Characterisation decks held at 27 C
+- Failure: the comparator, DAC and input-mux decks failed at every crossing with "the deck ran at 27 C, not -20 C".
+- Cause: each deck set its own `.temp 27`, which came after the corner's temperature.
+- Fix: the decks no longer set a temperature; run alone they still simulate at ngspice's default of 27 C.
