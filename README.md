@@ -32,7 +32,7 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -20 C, passives high) and
 
 The loaded UGB is below the plan's 300 MHz budget at tt and ff_hot, because the drawn banks load the opamp's outputs (`doc/failures.md`). signoff judges a row on the cells that a bench instantiates itself, and the benches instantiate the drawn core, so the locked ugb, pm_diff, pm_cm, psrr and startup rows name cells it cannot see. Project rows with the same figures and limits judge them on the core, and `signoff/pending` lists the locked rows with the reason.
 
-`signoff run signoff/core.toml` holds the drawn core to DRC (the kit's KLayout deck and Magic's full rules) and LVS at both levels, and to one row of its own: supply rejection of `ctdsm_core` alone, with the DAC ends held at VCM through 300 Ohm, at least 40 dB in 20 mismatch samples at each corner. The corner crossings and the comparator offset are recorded in `doc/crossings.md`.
+`signoff run signoff/core.toml` holds the drawn core to DRC (the kit's KLayout deck and Magic's full rules) and LVS at both levels, and to one row of its own: supply rejection of `ctdsm_core` alone, with the DAC ends held at VCM through 300 Ohm, at least 40 dB in 20 mismatch samples at each corner. The corner crossings and the comparator offset are recorded in `doc/crossings.md`. At one crossing (slow, cold devices with low passives) the resonance lies past code 15, which `signoff/pending` lists.
 
 ![Drawn loop-filter core](doc/plots/core_layout.png)
 
