@@ -11,7 +11,7 @@ dumptail-ctdsm is a second-order continuous-time delta-sigma modulator in SKY130
 
 ## Results
 
-The loop-filter core (opamp, cmamp, lf_res, bank_c3 and bank_c2) is drawn in Magic and every bench below simulates its capacitance-only extraction. The input mux, the comparators and the DAC are simulated from their schematics, with junction areas and estimated wire loads. The figures come from `signoff run signoff/ctdsm.toml`, run by CI (`.ci/run`, with HOME unset) on a clean clone of commit 8bb20d3 on 2026-12-21. None comes from the model yet.
+The loop-filter core (opamp, cmamp, lf_res, bank_c3 and bank_c2) is drawn in Magic and every bench below simulates its capacitance-only extraction. The input mux, the comparators and the DAC are simulated from their schematics, with junction areas and estimated wire loads. The figures come from `signoff run signoff/ctdsm.toml`, run by CI (`.ci/run`, with HOME unset) on a clean clone of commit 54ca1ef on 2026-12-22 (the run of 8bb20d3 gave the same figures). None comes from the model yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -28,11 +28,11 @@ The loop-filter core (opamp, cmamp, lf_res, bank_c3 and bank_c2) is drawn in Mag
 | bank code found by the trim search / table code | equal | 6 / 6 | 2 / 2 | 12 / 12 | trim |
 | resonance at the table code | 0.577 MHz nearest | 0.571 | 0.580 | 0.582 | trim |
 
-The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -20 C, passives high) and ff_hot (ff, 1.89 V, 85 C, passives low). Power is a row at tt only. The loop gain crosses 0 dB at 147, 206 and 132 MHz, lower than the UGB of vo/vg, because the feedthrough of C3 lifts vo/vg at high frequency. The 100 ns ramp sets the start-up time at every corner; the 5 us ramp reads 0 us.
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -20 C, passives high) and ff_hot (ff, 1.89 V, 85 C, passives low). Power is a row at tt only. The loop gain crosses 0 dB at 147, 206 and 132 MHz, lower than the UGB of vo/vg, because the feedthrough of C3 lifts vo/vg at high frequency. The 100 ns ramp sets the start-up time at every corner, and the 5 us ramp reads 0 us.
 
 The loaded UGB is below the plan's 300 MHz budget at tt and ff_hot, because the drawn banks load the opamp's outputs (`doc/failures.md`). signoff judges a row on the cells that a bench instantiates itself, and the benches instantiate the drawn core, so the locked ugb, pm_diff, pm_cm, psrr and startup rows name cells it cannot see. Project rows with the same figures and limits judge them on the core, and `signoff/pending` lists the locked rows with the reason.
 
-`signoff run signoff/core.toml` holds the drawn core to DRC (the kit's KLayout deck and Magic's full rules) and LVS at both levels, and to one row of its own: supply rejection of `ctdsm_core` alone, with the DAC ends held at VCM through 300 Ohm, at least 40 dB in 20 mismatch samples at each corner. The corner crossings and the comparator offset are recorded in `doc/crossings.md`. At one crossing (slow, cold devices with low passives) the resonance lies past code 15, which `signoff/pending` lists.
+`signoff run signoff/core.toml` (SIGNOFF PASS in that run) holds the drawn core to DRC (the kit's KLayout deck and Magic's full rules) and LVS at both levels, and to one row of its own: supply rejection of `ctdsm_core` alone, with the DAC ends held at VCM through 300 Ohm, at least 40 dB in 20 mismatch samples at each corner (worst 71.1, 59.2 and 67.9 dB at tt, ss_cold and ff_hot in the same CI run). The corner crossings and the comparator offset are recorded in `doc/crossings.md`. At one crossing (slow, cold devices with low passives) the resonance lies past code 15, and at fast, hot devices with a 1.89 V supply the comparator made one wrong decision at 1 mV overdrive. `signoff/pending` lists both.
 
 ![Drawn loop-filter core](doc/plots/core_layout.png)
 
