@@ -2,7 +2,7 @@ CELLS := inmux lf_res bank_c2 bank_c3 opamp cmamp comparator dac
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlist layout test run trim crossings plot clean
+.PHONY: all netlist layout test run trim crossings plot clean testmode sweeps plots
 
 all: netlist layout
 
@@ -42,10 +42,12 @@ build/.deps: requirements.txt
 test: build/.deps netlist
 	PYTHONPATH=python python3 -m pytest -q tests
 
-# Modulator at tt: one function run, then its spectrum and results table
-run: build/.deps netlist
+# Modulator at tt: one function run and the model's long run, their spectra and figures
+run: build/.deps netlist layout
 	signoff sim signoff/ctdsm.toml function --corner tt --out build/run
+	signoff sim signoff/ctdsm.toml model --corner tt --out build/run-model
 	PYTHONPATH=python python3 -m ctdsm.report --runs build/run --png build/run/spectrum.png \
+	  --model-runs build/run-model --model-png build/run/model_spectrum.png \
 	  --t0 1e-6 --amplitude 0.5012 --vdd 'v(vdds)' --source 'v(vdds)' 'i(vvdd)' --source 'v(vcms)' 'i(vvcm)' \
 	  --source 'v(vrefps)' 'i(vvrefp)' --source 'v(vrefns)' 'i(vvrefn)' \
 	  --source 'v(vthps)' 'i(vvthp)' --source 'v(vthns)' 'i(vvthn)'
@@ -61,3 +63,17 @@ trim: build/.deps netlist
 # Each block's shortest bench at the corner crossings, outside CI
 crossings: build/.deps netlist
 	PYTHONPATH=python python3 -m ctdsm.crossings --out doc/crossings.md
+
+# Test mode at each sign-off corner and level, the logic in Icarus through d_cosim, outside CI
+testmode: build/.deps netlist
+	@mkdir -p build/testmode
+	iverilog -g2012 -o build/testmode/testmode.vvp logic/testmode.sv
+	PYTHONPATH=python python3 -m ctdsm.testmode run --workers $(or $(WORKERS),9) --out doc/testmode.md
+
+# Model sweeps over level, bank code and opamp bandwidth at each sign-off corner, outside CI
+sweeps: build/.deps netlist
+	PYTHONPATH=python python3 -m ctdsm.sweeps --out doc/sweeps.md
+
+# Datasheet curves from the model and loop benches at tt, and the sweeps' record if there is one
+plots: build/.deps netlist
+	PYTHONPATH=python python3 -m ctdsm.plots

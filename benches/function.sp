@@ -75,7 +75,10 @@ cframe frame 0 20f
 
 .control
 save v(clk) v(up) v(dn) v(vdds) i(vvdd) v(vcms) i(vvcm) v(vrefps) i(vvrefp) v(vrefns) i(vvrefn) v(vthps) i(vvthp) v(vthns) i(vvthn)
-tran 100p 9.001u
+
+* The step is capped at 1 ns, not at the 100 ps print step. Between edges the
+* loop filter is smooth, and the cap at 100 ps held four steps in five.
+tran 100p 9.001u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata function.txt v(clk) v(up) v(dn) v(vdds) i(vvdd) v(vcms) i(vvcm) v(vrefps) i(vvrefp) v(vrefns) i(vvrefn) v(vthps) i(vvthp) v(vthns) i(vvthn)

@@ -4,8 +4,7 @@ Design review
 The plan was reviewed before any circuit was drawn. Each fault below was shown
 with a failing case worked by hand or with a behavioural model, and the plan
 was changed as stated. No limit of the specification was eased. The last column
-names the test or run in this repository that covers the fault, or says that
-the part is not built yet.
+names the test or run in this repository that covers the fault.
 
 .. list-table::
    :header-rows: 1
@@ -23,8 +22,11 @@ the part is not built yet.
      - Loaded UGB budget of 300 MHz, nominal C2 sized for the tt opamp, C2 and
        C3 codes a corner from a trim search.
      - loop bench prints ``f0_mhz`` and ``q`` of vq/vin at the table codes;
-       the trim bench searches all 16 codes at each corner; model sweep not
-       built yet
+       the trim bench searches all 16 codes at each corner; the model bench
+       solves the network around the measured A(s) and is judged by ``sndr``
+       at every corner; ``make sweeps`` records the model's SNDR over a
+       loaded UGB of 100 to 400 MHz and over code offsets of -2 to +2 in
+       ``doc/sweeps.md``
    * - DR2
      - With the feedback sign left open, +0.5 FS reads a mean code of -0.5 or
        the loop rails.
@@ -63,20 +65,26 @@ the part is not built yet.
      - degrades margin
      - Clock low time of exactly Ts/2 between 50 % crossings, DAC and mux Ron
        each at most 0.25 % of Rin, pulse area within 0.3 %.
-     - function bench prints ``gain_error_pct`` from the +0.5 FS segment;
-       dac and inmux characterisation decks
+     - function bench prints ``gain`` and ``gain_error_pct`` from the sine
+       segment (changed by DR18); dac and inmux characterisation decks
    * - DR7
      - up and dn captured on the rising edge that launches them are counted
        twice or not at all.
      - test mode wrong
      - Sample on the falling edge, add on the rising edge, input delay of 0.1
        to 2 ns in the constraints.
-     - not built yet (test-mode logic)
+     - logic bench (``python -m ctdsm.logic bench``): each code reaches the
+       logic 0.05 to 3 ns after the clock edge, a new delay every cycle, and
+       every sum is checked exactly against the bench's own count; the flow's
+       constraints hold the 0.1 to 2 ns input delay and its setup and hold
+       rows; the planted fault ``capture_rising`` must fail ``logic``
    * - DR8
      - The test mode had no output or reset pins.
      - blocks test mode
      - Pins sdo, frame and rst_n, reset release synchronised.
-     - pins are in ``top/ctdsm.spice``; logic and its tests not built yet
+     - pins are in ``top/ctdsm.spice``; the reset test in Icarus
+       (``unknown_outputs``); the logic bench starts from reset, toggles test
+       and decodes sdo while frame is high
    * - DR9
      - Unselected bank units left on a signal node cut the UGB to a quarter
        or move the NTF zero.
@@ -95,7 +103,8 @@ the part is not built yet.
      - The noise split left out Rdac, R1 and R3 and used a noise gain of 2.
      - degrades margin
      - Budget restated with the real split.
-     - not built yet (model bench)
+     - model bench prints ``noise_dbfs`` from a .noise run of the extracted
+       core beside ``sndr_db``
 
 Second review
 -------------
@@ -184,4 +193,14 @@ ramps) was reviewed again.
        benches use the open level.
      - LVS of ``ctdsm_core`` against ``top/ctdsm_core.spice`` (one net at
        each joint); the planted layout fault ``missing_vg_via`` must fail LVS
-
+   * - DR18
+     - DR6's gain error was the mean code of 48 clocks at +0.5 FS, which
+       resolves about 2 % and read exactly 0 at every corner.
+     - measures wrong
+     - Gain from the sine segment, the least-squares amplitude of the sinc2/32
+       outputs against the ideal ones, and from the 1024-clock test-mode sums.
+     - function bench prints ``gain`` and ``gain_error_pct`` (an ideal loop
+       reads 0.995, its signal transfer at 250 kHz); ``tests/test_function.py``
+       (codes of an ideal loop at 0.97 and 1.04 of the amplitude, and
+       inverted codes); ``make testmode`` records gain and offset from the
+       three sums at each corner in ``doc/testmode.md``

@@ -8,6 +8,7 @@ from ctdsm.sinc import sinc2_decimate, sinc2_window
 FIRST_EDGE = 3.1e-9
 OFFSETS = np.array([-0.05, 0.05, 0.95, 1.05, 4.0, 7.7625, 7.8625, 12.0]) * 1e-9
 CLOCK_HIGH = np.array([0, 1, 1, 1, 1, 1, 0, 0], dtype=bool)
+STF_GAIN = 0.995  # signal transfer of the ideal loop at 250 kHz
 NEW_CODE = np.array([0, 0, 0, 1, 1, 1, 1, 1], dtype=bool)  # up and dn move 1 ns after the rising edge
 
 
@@ -135,7 +136,9 @@ def test_cli_on_ideal_codes(generated, run_cli):
     assert result.returncode == 0, result.stderr
     figures = result.figures
     assert figures["mean_code_dc"] == pytest.approx(0.5, abs=0.01)
-    assert figures["gain_error_pct"] == pytest.approx((figures["mean_code_dc"] / 0.5 - 1) * 100, abs=1e-3)
+    assert figures["gain"] == pytest.approx(STF_GAIN, abs=0.005)
+    assert figures["gain_error_pct"] == pytest.approx((figures["gain"] - 1) * 100, abs=1e-4)
+    assert abs(figures["offset_pct_fs"]) < 0.2
     assert figures["error_pct_fs"] <= 0.4
     assert 0 < figures["error_pct_fs_rms"] <= figures["error_pct_fs"]
     assert figures["power_mw"] == pytest.approx(1.8 + 0.03, rel=1e-6)
@@ -158,15 +161,41 @@ def test_cli_advance_is_used(generated, run_cli):
     assert result.figures["error_pct_fs"] >= 0.8
 
 
-def test_cli_gain_error_sign(generated, run_cli):
+def test_cli_mean_code_of_dc_segment(generated, run_cli):
     codes = ideal_codes()
     codes[16:64] = np.where(np.arange(48) % 5 == 0, 0, codes[16:64])  # fewer +1 codes in the DC window
-    path = function_file(generated / "function_low_gain.txt", codes)
+    path = function_file(generated / "function_low_dc.txt", codes)
     result = run_cli("function", *function_args(path))
-    mean = np.mean(codes[16:64])
-    assert result.figures["mean_code_dc"] == pytest.approx(mean, rel=1e-5)
-    assert result.figures["gain_error_pct"] == pytest.approx((mean / 0.5 - 1) * 100, rel=1e-5)
-    assert result.figures["gain_error_pct"] < 0
+    assert result.figures["mean_code_dc"] == pytest.approx(np.mean(codes[16:64]), rel=1e-5)
+
+
+@pytest.mark.parametrize("scale", [0.97, 1.04])
+def test_cli_gain_from_sine(generated, run_cli, scale):
+    amplitude = scale * 10 ** (-6 / 20)
+    codes, _ = ideal.simulate(ideal.function_stimulus(amplitude=amplitude), 576)
+    path = function_file(generated / f"function_gain{scale}.txt", codes)
+    result = run_cli("function", *function_args(path))
+    assert result.returncode == 0, result.stderr
+    assert result.figures["gain"] == pytest.approx(scale * STF_GAIN, abs=0.005)
+
+
+def test_cli_gain_of_inverted_codes(generated, run_cli):
+    codes = ideal_codes()
+    codes[64:] = -codes[64:]
+    path = function_file(generated / "function_inverted.txt", codes)
+    result = run_cli("function", *function_args(path))
+    assert result.figures["gain"] == pytest.approx(-STF_GAIN, abs=0.01)
+
+
+def test_gain_fit_known_answer():
+    from ctdsm.function import fitted_gain
+
+    reference = np.sin(np.linspace(0, 6, 15))
+    gain, offset = fitted_gain(0.5 * reference + 0.01, reference)
+    assert gain == pytest.approx(0.5, abs=1e-12)
+    assert offset == pytest.approx(0.01, abs=1e-12)
+    with pytest.raises(ValueError):
+        fitted_gain(np.zeros(15), np.zeros(15))
 
 
 def test_cli_dc_skip_is_used(generated, run_cli):

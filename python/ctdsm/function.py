@@ -72,10 +72,24 @@ def clock_period(stamps, tolerance=0.02):
     return period
 
 
-def sinc2_error(stamps, codes, t0, frequency, amplitude, advance, period):
-    """sinc2/32 outputs of the codes minus those of the ideal input sampled advance clocks after each stamp."""
+def sinc2_pair(stamps, codes, t0, frequency, amplitude, advance, period):
+    """sinc2/32 outputs of the codes and of the ideal input sampled advance clocks after each stamp."""
     ideal = amplitude * np.sin(2 * np.pi * frequency * (stamps + advance * period - t0))
-    return sinc2_decimate(codes) - sinc2_decimate(ideal)
+    return sinc2_decimate(codes), sinc2_decimate(ideal)
+
+
+def sinc2_error(stamps, codes, t0, frequency, amplitude, advance, period):
+    output, reference = sinc2_pair(stamps, codes, t0, frequency, amplitude, advance, period)
+    return output - reference
+
+
+def fitted_gain(output, reference):
+    """Least-squares gain and offset of the outputs against the ideal ones, output = gain * reference + offset."""
+    basis = np.column_stack([reference, np.ones(len(reference))])
+    if len(reference) < 3 or np.ptp(reference) == 0:
+        raise ValueError("too few distinct ideal outputs to fit a gain")
+    (gain, offset), *_ = np.linalg.lstsq(basis, output, rcond=None)
+    return float(gain), float(offset)
 
 
 def measure(table, args):
@@ -87,15 +101,19 @@ def measure(table, args):
         raise ValueError(f"up or dn is between logic levels for the code stamped at {first:.6g} s")
     period = clock_period(stamps[np.concatenate([dc, sine])])
 
-    mean_code = float(np.mean(codes[dc[args.dc_skip :]]))
-    error = sinc2_error(
+    # The DC mean of 48 codes resolves only about 2 %, so the gain comes from the sine.
+    output, reference = sinc2_pair(
         stamps[sine], codes[sine], args.t0, args.frequency, args.amplitude, args.advance, period
     )
+    error = output - reference
+    gain, offset = fitted_gain(output, reference)
     figures = {
-        "mean_code_dc": mean_code,
-        "gain_error_pct": (mean_code / args.dc_level - 1) * 100,
+        "mean_code_dc": float(np.mean(codes[dc[args.dc_skip :]])),
         "error_pct_fs": 100 * float(np.max(np.abs(error))),
         "error_pct_fs_rms": 100 * float(np.sqrt(np.mean(error**2))),
+        "gain": gain,
+        "gain_error_pct": (gain - 1) * 100,
+        "offset_pct_fs": 100 * offset,
     }
     if args.source:
         stop = args.t0 + args.sine_clocks * period
@@ -116,7 +134,6 @@ def parser():
     p.add_argument("--t0", type=float, required=True, help="start of the sine, phase 0 (s)")
     p.add_argument("--frequency", type=float, default=250e3, help="sine frequency (Hz)")
     p.add_argument("--amplitude", type=float, default=10 ** (-6 / 20), help="sine amplitude (of full scale)")
-    p.add_argument("--dc-level", type=float, default=0.5, help="DC input before t0 (of full scale)")
     p.add_argument("--dc-clocks", type=int, default=64)
     p.add_argument("--dc-skip", type=int, default=16, help="DC clocks left out while the loop settles")
     p.add_argument("--sine-clocks", type=int, default=512)
@@ -133,8 +150,6 @@ def parser():
 
 def main(argv=None):
     args = parser().parse_args(argv)
-    if args.dc_level == 0:
-        raise ValueError("--dc-level must not be zero")
     if not 0 <= args.dc_skip < args.dc_clocks:
         raise ValueError("--dc-skip must be below --dc-clocks")
     cli.emit(measure(wrdata.read(args.data), args))

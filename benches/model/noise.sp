@@ -1,0 +1,80 @@
+* dumptail-ctdsm model characterisation: input-referred noise of vq, DAC held
+.param vcm=0.9
+
+* SOLVER
+* The header selects KLU, which breaks .noise, so the deck returns to the
+* default sparse solver.
+.option sparse
+
+* SUPPLY AND REFERENCES
+vvdd vdds 0 {vdd}
+rvdd vdds vdd 0.2
+vvcm vcms 0 {vcm}
+rvcm vcms vcm 5
+vvrefp vrefps 0 1.5
+rvrefp vrefps vrefp 5
+vvrefn vrefns 0 0.3
+rvrefn vrefns vrefn 5
+vvthp vthps 0 0.95
+rvthp vthps vthp 50
+vvthn vthns 0 0.85
+rvthn vthns vthn 50
+ibias vdd ibias 10u
+ribias vdd ibias 10meg
+
+* CLOCK STOPPED HIGH
+* The DAC holds VCM and the comparators rest in their evaluated state.
+vclk clks 0 {vdd}
+rclk clks clk 50
+
+* INPUT
+vinp sigp 0 dc {vcm} ac 0.5
+vinn sign 0 dc {vcm} ac 0.5 180
+rsigp sigp inp 100 noisy=0
+rsign sign inn 100 noisy=0
+vtst tsts 0 {vcm}
+rtstp tsts tstp 1k
+rtstn tsts tstn 1k
+vtest tests 0 0
+rtest tests test 1k
+
+* CODES
+vc23 c23s 0 {c2b3 * vdd}
+rc23 c23s c2_3 1k
+vc22 c22s 0 {c2b2 * vdd}
+rc22 c22s c2_2 1k
+vc21 c21s 0 {c2b1 * vdd}
+rc21 c21s c2_1 1k
+vc20 c20s 0 {c2b0 * vdd}
+rc20 c20s c2_0 1k
+vc33 c33s 0 {c3b3 * vdd}
+rc33 c33s c3_3 1k
+vc32 c32s 0 {c3b2 * vdd}
+rc32 c32s c3_2 1k
+vc31 c31s 0 {c3b1 * vdd}
+rc31 c31s c3_1 1k
+vc30 c30s 0 {c3b0 * vdd}
+rc30 c30s c3_0 1k
+
+vrst rsts 0 {vdd}
+rrst rsts rst_n 1k
+
+* MODULATOR
+xdut vdd 0 inp inn tstp tstn test clk rst_n vcm vrefp vrefn vthp vthn ibias
++ c2_3 c2_2 c2_1 c2_0 c3_3 c3_2 c3_1 c3_0 up dn sdo frame ctdsm
+cup up 0 20f
+cdn dn 0 20f
+rsdo sdo 0 1meg
+rframe frame 0 1meg
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+ac dec 10 10k 1meg
+wrdata noise_gain.txt v(sigp) v(sign) v(xdut.vop) v(xdut.von)
+noise v(xdut.von, xdut.vop) vinp dec 10 10k 1meg
+setplot noise1
+wrdata noise.txt onoise_spectrum
+.endc
+.end

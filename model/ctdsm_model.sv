@@ -1,0 +1,414 @@
+// Real-number model of the second-order continuous-time delta-sigma modulator.
+`timescale 1ps/1fs
+
+module ctdsm_model (
+  input  logic clk,    // 64 MHz, rising edge decides
+  input  logic test,   // 1 selects the test path (vtst) in the input mux
+  input  real  vin,    // differential source voltage in front of inp/inn
+  input  real  vtst,   // differential source voltage in front of tstp/tstn
+  output logic up,
+  output logic dn
+);
+
+  // PARAMETERS
+  localparam int NAMES = 22;
+  string name_list [0:NAMES-1];
+  real   given [0:NAMES-1];
+  bit    seen [0:NAMES-1];
+
+  real ts, rin, rdac, r1, r2, r3, c3, cg, cgx, cvx, c2;
+  real a0, p1_hz, p2_hz, z_hz, noise_v2_hz;
+  real vth, comp_offset, comp_delay, dac_volts, dac_start, dac_end;
+
+  // RUN SETTINGS
+  real rsource;
+  int  seed;
+  int  noise_on;
+
+  // The network is discretised exactly (matrix exponential) with the source and
+  // the DAC held at their means over each step. That is stable at any step for
+  // any opamp, a 2 GHz unity-gain frequency with a 5 GHz second pole included,
+  // and vq at each rising edge is exact. The step therefore only sets how finely
+  // the input, the noise and the DAC edges are sampled. 50 steps a clock
+  // (312.5 ps) put the clock edges, Ts/2 and the testbench's stimulus points on
+  // the grid, keep the noise flat to beyond 800 MHz and run 16384 clocks in about
+  // half a minute, where RK4 would need about 30 ps for that opamp. +steps=N
+  // changes it for checks.
+  int  steps_per_clock;
+  real step;                            // s
+
+  bit  ready;                           // parameters read, network discretised
+  event stepped;
+
+  // OPAMP OUTPUT, vo = out_stage1*stage1 + out_stage2*stage2 + out_vg*vg
+  real wp1, wp2, wz;
+  real out_stage1, out_stage2, out_vg;
+
+  // STATE (s: seconds, V: volts)
+  real vg, vx, stage1, stage2;
+  real vo, vq;
+  real source_last, source_now;         // V, at the ends of the step
+  real noise_sample;                    // V, held over the step
+  real dac_average;                     // V, mean DAC voltage over the step
+  real dac_area;                        // V*s, every DAC pulse so far
+  real step_held;                       // s, the length that phi and gamma were made for
+  real step_start;                      // s
+  real edge_time, previous_edge;        // s
+  int  code, previous_code;
+  real last_edge_seen;                  // s
+
+  // DISCRETE SYSTEM: x <- phi x + gamma_source u_source + gamma_dac u_dac
+  real network [0:3][0:5];              // [A B] of x' = A x + B u
+  real nominal [0:3][0:5];              // [phi gamma] for one nominal step
+  real late [0:3][0:5];                 // [phi gamma] for a step of another length
+  real exponential [0:5][0:5];
+  real term [0:5][0:5];
+  real product [0:5][0:5];
+
+  // PARAMETER FILE
+  function automatic int index_of(input string name);
+    for (int i = 0; i < NAMES; i++)
+      if (name_list[i] == name) return i;
+    return -1;
+  endfunction
+
+  // Sets parsed to the value of a text that holds one finite number and nothing else
+  real parsed;
+  function automatic bit is_number(input string text);
+    string rest;
+    int count;
+    rest = "";
+    count = $sscanf(text, "%f%s", parsed, rest);
+    return count == 1 && parsed == parsed && parsed < 1.0e300 && parsed > -1.0e300;
+  endfunction
+
+  function automatic string without_newline(input string line);
+    if (line.len() > 0 && line[line.len() - 1] == 8'h0a) return line.substr(0, line.len() - 2);
+    return line;
+  endfunction
+
+  function automatic real value_of(input string name);
+    return given[index_of(name)];
+  endfunction
+
+  task automatic read_parameters(input string path);
+    int file, line_number, count, index;
+    string line, name, text, extra;
+
+    name_list = '{"ts", "rin", "rdac", "r1", "r2", "r3", "c3", "cg", "cgx", "cvx", "c2",
+                  "a0", "p1_hz", "p2_hz", "z_hz", "noise_v2_hz",
+                  "vth", "comp_offset", "comp_delay", "dac_volts", "dac_start", "dac_end"};
+    for (int i = 0; i < NAMES; i++) seen[i] = 0;
+
+    file = $fopen(path, "r");
+    if (file == 0) $fatal(1, "ctdsm_model: cannot open parameter file %s", path);
+    line_number = 0;
+    while ($fgets(line, file)) begin
+      line_number++;
+      name = ""; text = ""; extra = "";
+      count = $sscanf(line, "%s %s %s", name, text, extra);
+      if (count <= 0 || name.substr(0, 0) == "#") continue;
+      if (count != 2)
+        $fatal(1, "ctdsm_model: %s:%0d: expected 'name value', got '%s'", path, line_number,
+               without_newline(line));
+      index = index_of(name);
+      if (index < 0) $fatal(1, "ctdsm_model: %s:%0d: unknown name %s", path, line_number, name);
+      if (seen[index]) $fatal(1, "ctdsm_model: %s:%0d: %s is given twice", path, line_number, name);
+      if (!is_number(text))
+        $fatal(1, "ctdsm_model: %s:%0d: value '%s' of %s is not a finite number", path, line_number, text, name);
+      given[index] = parsed;
+      seen[index] = 1;
+    end
+    $fclose(file);
+    for (int i = 0; i < NAMES; i++)
+      if (!seen[i]) $fatal(1, "ctdsm_model: %s: %s is missing", path, name_list[i]);
+
+    ts = value_of("ts");
+    rin = value_of("rin");
+    rdac = value_of("rdac");
+    r1 = value_of("r1");
+    r2 = value_of("r2");
+    r3 = value_of("r3");
+    c3 = value_of("c3");
+    cg = value_of("cg");
+    cgx = value_of("cgx");
+    cvx = value_of("cvx");
+    c2 = value_of("c2");
+    a0 = value_of("a0");
+    p1_hz = value_of("p1_hz");
+    p2_hz = value_of("p2_hz");
+    z_hz = value_of("z_hz");
+    noise_v2_hz = value_of("noise_v2_hz");
+    vth = value_of("vth");
+    comp_offset = value_of("comp_offset");
+    comp_delay = value_of("comp_delay");
+    dac_volts = value_of("dac_volts");
+    dac_start = value_of("dac_start");
+    dac_end = value_of("dac_end");
+
+    // Ranges
+    if (!(ts > 0 && rin > 0 && rdac > 0 && r1 > 0 && r2 > 0 && r3 > 0))
+      $fatal(1, "ctdsm_model: %s: ts, rin, rdac, r1, r2 and r3 must be positive", path);
+    if (!(c3 > 0 && cvx > 0 && cg >= 0 && cvx + cgx > 0 && cg + c3 + cgx > 0))
+      $fatal(1, "ctdsm_model: %s: c3, cvx, cvx + cgx and cg + c3 + cgx must be positive and cg not negative", path);
+    if (!(a0 > 0 && p1_hz > 0 && p2_hz >= 0 && z_hz >= 0))
+      $fatal(1, "ctdsm_model: %s: a0 and p1_hz must be positive, p2_hz and z_hz not negative", path);
+    if (!(noise_v2_hz >= 0 && vth >= 0 && comp_delay >= 0))
+      $fatal(1, "ctdsm_model: %s: noise_v2_hz, vth and comp_delay must not be negative", path);
+    if (!(dac_start >= 0 && dac_end > dac_start && dac_end <= 2 * ts))
+      $fatal(1, "ctdsm_model: %s: the DAC pulse must satisfy 0 <= dac_start < dac_end <= 2 ts", path);
+  endtask
+
+  task automatic read_settings();
+    string text;
+    rsource = 100.0;
+    seed = 1;
+    noise_on = 1;
+    steps_per_clock = 50;
+    if ($value$plusargs("rsource=%s", text)) begin
+      if (!is_number(text) || parsed < 0) $fatal(1, "ctdsm_model: +rsource=%s is not a resistance", text);
+      rsource = parsed;
+    end
+    void'($value$plusargs("seed=%d", seed));
+    void'($value$plusargs("noise=%d", noise_on));
+    void'($value$plusargs("steps=%d", steps_per_clock));
+    if (steps_per_clock < 2) $fatal(1, "ctdsm_model: +steps=%0d is below 2", steps_per_clock);
+  endtask
+
+  // NETWORK EQUATIONS
+  task automatic slope(input real vg_, vx_, stage1_, stage2_, source, dac,
+                       output real vg_slope, vx_slope, stage1_slope, stage2_slope);
+    real vo_, vo_slope, current_g, current_x, partial;
+    real a11, a12, a21, a22, b1, b2, determinant;
+
+    // Opamp, vo = -A(s) vg
+    stage1_slope = wp1 * (-a0 * vg_ - stage1_);
+    stage2_slope = (p2_hz > 0) ? wp2 * (stage1_ - stage2_) : 0.0;
+    vo_ = out_stage1 * stage1_ + out_stage2 * stage2_ + out_vg * vg_;
+
+    // Nodes vg and vx, with vo' = partial + out_vg vg' and C2 to the opposite output (-vo)
+    //   cg vg' + c3 (vg' - vo') + cgx (vg' - vx') = current_g
+    //   cvx vx' + c2 vo' + cgx (vx' - vg') = current_x
+    current_g = (source - vg_) / (rsource + rin) + (dac - vg_) / rdac + (vx_ - vg_) / r1;
+    current_x = (vg_ - vx_) / r1 + (vo_ - vx_) / r2 - vx_ / r3;
+    partial = out_stage1 * stage1_slope + out_stage2 * stage2_slope;
+    a11 = cg + c3 + cgx - c3 * out_vg;
+    a12 = -cgx;
+    a21 = c2 * out_vg - cgx;
+    a22 = cvx + cgx;
+    b1 = current_g + c3 * partial;
+    b2 = current_x - c2 * partial;
+    determinant = a11 * a22 - a12 * a21;
+    vg_slope = (b1 * a22 - a12 * b2) / determinant;
+    vx_slope = (a11 * b2 - a21 * b1) / determinant;
+    vo_slope = partial + out_vg * vg_slope;
+  endtask
+
+  task automatic build_network();
+    real column [0:5];
+    real unit [0:5];
+    wp1 = 2.0 * 3.141592653589793 * p1_hz;
+    wp2 = 2.0 * 3.141592653589793 * p2_hz;
+    wz  = 2.0 * 3.141592653589793 * z_hz;
+
+    // Opamp output taps
+    if (p2_hz > 0) begin
+      out_stage1 = (z_hz > 0) ? wp2 / wz : 0.0;
+      out_stage2 = 1.0 - out_stage1;
+      out_vg = 0.0;
+    end else begin
+      out_stage1 = (z_hz > 0) ? 1.0 - wp1 / wz : 1.0;
+      out_stage2 = 0.0;
+      out_vg = (z_hz > 0) ? -a0 * wp1 / wz : 0.0;
+    end
+
+    // The equations are linear, so each column of [A B] is the slope for one unit state or input
+    for (int j = 0; j < 6; j++) begin
+      for (int i = 0; i < 6; i++) unit[i] = (i == j) ? 1.0 : 0.0;
+      slope(unit[0], unit[1], unit[2], unit[3], unit[4], unit[5],
+            column[0], column[1], column[2], column[3]);
+      for (int i = 0; i < 4; i++) network[i][j] = column[i];
+    end
+  endtask
+
+  // exp([A B; 0 0] length) = [phi gamma; 0 I], by scaling and squaring a Taylor series
+  task automatic discretise(input real length);
+    real norm, row, scale, sum;
+    int squarings;
+
+    norm = 0.0;
+    for (int i = 0; i < 4; i++) begin
+      row = 0.0;
+      for (int j = 0; j < 6; j++) row += (network[i][j] < 0 ? -network[i][j] : network[i][j]);
+      if (row > norm) norm = row;
+    end
+    norm *= length;
+    squarings = 0;
+    while (norm > 0.5) begin
+      norm /= 2.0;
+      squarings++;
+    end
+    scale = length / (2.0 ** squarings);
+
+    for (int i = 0; i < 6; i++)
+      for (int j = 0; j < 6; j++) begin
+        exponential[i][j] = (i == j) ? 1.0 : 0.0;
+        term[i][j] = exponential[i][j];
+      end
+    for (int k = 1; k <= 18; k++) begin
+      for (int i = 0; i < 6; i++)
+        for (int j = 0; j < 6; j++) begin
+          sum = 0.0;
+          for (int m = 0; m < 4; m++) sum += term[i][m] * network[m][j];
+          product[i][j] = sum * scale / k;
+        end
+      for (int i = 0; i < 6; i++)
+        for (int j = 0; j < 6; j++) begin
+          term[i][j] = product[i][j];
+          exponential[i][j] += term[i][j];
+        end
+    end
+    repeat (squarings) begin
+      for (int i = 0; i < 6; i++)
+        for (int j = 0; j < 6; j++) begin
+          sum = 0.0;
+          for (int m = 0; m < 6; m++) sum += exponential[i][m] * exponential[m][j];
+          product[i][j] = sum;
+        end
+      for (int i = 0; i < 6; i++)
+        for (int j = 0; j < 6; j++) exponential[i][j] = product[i][j];
+    end
+  endtask
+
+  // INPUT MUX AND DAC
+  function real source_voltage();
+    return (test === 1'b1) ? vtst : vin;
+  endfunction
+
+  function real overlap(input real from, to, pulse_from, pulse_to);
+    real low, high;
+    low = (from > pulse_from) ? from : pulse_from;
+    high = (to < pulse_to) ? to : pulse_to;
+    return (high > low) ? high - low : 0.0;
+  endfunction
+
+  // Volt-seconds of the DAC between two times, from the pulses of the last two decisions
+  function real dac_integral(input real from, to);
+    dac_integral = 0.0;
+    if (code != 0 && to > edge_time + dac_start && from < edge_time + dac_end)
+      dac_integral -= dac_volts * code * overlap(from, to, edge_time + dac_start, edge_time + dac_end);
+    if (previous_code != 0 && from < previous_edge + dac_end)
+      dac_integral -= dac_volts * previous_code * overlap(from, to, previous_edge + dac_start, previous_edge + dac_end);
+  endfunction
+
+  // ONE STEP
+  // The source and the DAC are taken as their means over the step, so the pulse
+  // area is exact whatever the step.
+  task take_step(input bit use_late, input real held);
+    real now, x0, x1, x2, x3, drive;
+    now = $realtime * 1.0e-12;
+    step_held = held;
+    source_now = source_voltage();
+    // $dist_normal returns an integer, so it is drawn with a standard deviation of 1e6 and scaled
+    noise_sample = (noise_on != 0 && noise_v2_hz > 0)
+                   ? $sqrt(noise_v2_hz / (2.0 * held)) * $dist_normal(seed, 0, 1000000) * 1.0e-6
+                   : 0.0;
+    dac_average = dac_integral(step_start, now) / held;
+    dac_area += dac_average * held;
+
+    drive = 0.5 * (source_last + source_now) + noise_sample;
+    x0 = vg; x1 = vx; x2 = stage1; x3 = stage2;
+    if (use_late) begin
+      vg     = late[0][0]*x0 + late[0][1]*x1 + late[0][2]*x2 + late[0][3]*x3
+             + late[0][4]*drive + late[0][5]*dac_average;
+      vx     = late[1][0]*x0 + late[1][1]*x1 + late[1][2]*x2 + late[1][3]*x3
+             + late[1][4]*drive + late[1][5]*dac_average;
+      stage1 = late[2][0]*x0 + late[2][1]*x1 + late[2][2]*x2 + late[2][3]*x3
+             + late[2][4]*drive + late[2][5]*dac_average;
+      stage2 = late[3][0]*x0 + late[3][1]*x1 + late[3][2]*x2 + late[3][3]*x3
+             + late[3][4]*drive + late[3][5]*dac_average;
+    end else begin
+      vg     = nominal[0][0]*x0 + nominal[0][1]*x1 + nominal[0][2]*x2 + nominal[0][3]*x3
+             + nominal[0][4]*drive + nominal[0][5]*dac_average;
+      vx     = nominal[1][0]*x0 + nominal[1][1]*x1 + nominal[1][2]*x2 + nominal[1][3]*x3
+             + nominal[1][4]*drive + nominal[1][5]*dac_average;
+      stage1 = nominal[2][0]*x0 + nominal[2][1]*x1 + nominal[2][2]*x2 + nominal[2][3]*x3
+             + nominal[2][4]*drive + nominal[2][5]*dac_average;
+      stage2 = nominal[3][0]*x0 + nominal[3][1]*x1 + nominal[3][2]*x2 + nominal[3][3]*x3
+             + nominal[3][4]*drive + nominal[3][5]*dac_average;
+    end
+    vo = out_stage1 * stage1 + out_stage2 * stage2 + out_vg * vg;
+    vq = -vo;
+
+    source_last = source_now;
+    step_start = now;
+    -> stepped;
+  endtask
+
+  // QUANTIZER
+  task automatic decide();
+    bit up_next, dn_next;
+    up_next = (vq + comp_offset > vth);
+    dn_next = (vq + comp_offset < -vth);
+    previous_code = code;
+    previous_edge = edge_time;
+    code = (up_next && !dn_next) ? 1 : ((dn_next && !up_next) ? -1 : 0);
+    edge_time = $realtime * 1.0e-12;
+    up <= #(comp_delay * 1.0e12) up_next;
+    dn <= #(comp_delay * 1.0e12) dn_next;
+  endtask
+
+  always @(posedge clk) last_edge_seen = $realtime * 1.0e-12;
+
+  // RUN
+  initial begin : run
+    string path;
+    real delta;
+
+    up = 1'b0;
+    dn = 1'b0;
+    ready = 0;
+    vg = 0.0; vx = 0.0; stage1 = 0.0; stage2 = 0.0; vo = 0.0; vq = 0.0;
+    code = 0; previous_code = 0;
+    edge_time = -1.0; previous_edge = -1.0; last_edge_seen = -1.0;
+    dac_area = 0.0; noise_sample = 0.0; dac_average = 0.0;
+
+    if (!$value$plusargs("params=%s", path)) $fatal(1, "ctdsm_model: no +params=FILE given");
+    read_parameters(path);
+    read_settings();
+    step = ts / steps_per_clock;
+    build_network();
+    discretise(step);
+    for (int i = 0; i < 4; i++)
+      for (int j = 0; j < 6; j++) nominal[i][j] = exponential[i][j];
+    ready = 1;
+
+    // The grid restarts at every rising edge, so each edge is a step boundary
+    @(posedge clk);
+    forever begin
+      decide();
+      step_start = edge_time;
+      source_last = source_voltage();
+      for (int k = 1; k < steps_per_clock; k++) begin
+        #(edge_time * 1.0e12 + k * step * 1.0e12 - $realtime);
+        take_step(0, step);
+      end
+      if (last_edge_seen > edge_time)
+        $fatal(1, "ctdsm_model: rising edge at %0.3f ns came sooner than ts = %g s after the one at %0.3f ns",
+               last_edge_seen * 1.0e9, ts, edge_time * 1.0e9);
+
+      // A late edge is reached with one step of its own length, discretised on the spot
+      @(posedge clk);
+      delta = $realtime * 1.0e-12 - step_start;
+      if (delta > step * (1.0 - 1.0e-4) && delta < step * (1.0 + 1.0e-4)) begin
+        take_step(0, step);
+      end else begin
+        discretise(delta);
+        for (int i = 0; i < 4; i++)
+          for (int j = 0; j < 6; j++) late[i][j] = exponential[i][j];
+        take_step(1, delta);
+      end
+    end
+  end
+
+endmodule

@@ -1,0 +1,641 @@
+import argparse
+import math
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import TS, cli, model, resonance, wrdata
+
+FULL_SCALE_POWER = 0.18  # 0.6 V peak sine
+BAND_HZ = 1e6
+
+# The lumped half circuit holds to about 0.1 % up to the band edge. Above that
+# the poly resistors behave as RC lines and the switched bank units fall away
+# behind their switches (from about 3 MHz at ss_cold), and a fit that reaches
+# 100 MHz bends the resistors and capacitors so far that the model's resonator
+# goes unstable, so the fit stops at the band edge and the rest of the sweep
+# is only reported.
+NETWORK_FIT_MAX_HZ = 1e6
+NETWORK_RMS_LIMIT = 0.01
+
+# Near the resonance the current that vo drives into vg through C3 and through
+# the R1-R2-C2 network nearly cancels, so a KCL fit that is good to 0.1 % can
+# still leave the model's resonance several percent off (5 % at ss_cold). The
+# fitted C3 and C2 are therefore scaled until the model resonates at the f0
+# and Q that the transistors show in the gain run. A scale further than this
+# from 1 means the fit itself is wrong.
+CALIBRATION_LIMIT = 0.05
+CALIBRATION_TOLERANCE = 1e-5
+
+
+class Deck:
+    def __init__(self, name, includes, outputs):
+        self.name = name
+        self.includes = includes
+        self.outputs = outputs
+
+
+DECKS = (
+    Deck("network", ["top/bank_codes.spice"], ["network_vg.txt", "network_vo.txt", "network_in.txt"]),
+    Deck("gain", ["top/ctdsm.spice", "top/bank_codes.spice"], ["gain.txt"]),
+    Deck("noise", ["top/ctdsm.spice", "top/bank_codes.spice"], ["noise_gain.txt", "noise.txt"]),
+    Deck("comparator_offset", [], ["comparator_offset.txt"]),
+    Deck("comparator_delay", [], ["comparator_delay.txt"]),
+    Deck("dac", [], ["dac_path_p.txt", "dac_path_n.txt", "dac.txt"]),
+)
+
+
+# READING
+
+def read(path, scale):
+    table = wrdata.read(path)
+    if table.scale_name.strip().lower() != scale:
+        raise wrdata.DataError(f"{path}: the first column is '{table.scale_name}', not {scale}")
+    return table
+
+
+def half(table, positive, negative):
+    """Half-circuit value of a differential pair of columns, (p - n) / 2."""
+    return (table.get(positive) - table.get(negative)) / 2
+
+
+def read_network(path, vx=("v(xcore.vxp)", "v(xcore.vxn)")):
+    """Half-circuit node voltages and the vg drive current of one network run.
+
+    The drive current is taken into the circuit, so it is the negative of
+    ngspice's branch current of the drive source.
+    """
+    table = read(path, "frequency")
+    return {
+        "frequency": table.scale,
+        "vin": half(table, "v(inp)", "v(inn)"),
+        "vg": half(table, "v(vgp)", "v(vgn)"),
+        "vx": half(table, *vx),
+        "vo": half(table, "v(vop)", "v(von)"),
+        "ig": -half(table, "i(vdrvgp)", "i(vdrvgn)"),
+    }
+
+
+# PASSIVE NETWORK
+
+def network_equations(run):
+    """Coefficients of the vg and vx node equations in the unknowns
+    1/rin, 1/rdac, 1/r1, 1/r2, 1/r3, c3, cg, cvx, c2, cgx, and their right sides.
+
+    At vg:  ig = gin (vg - vin) + gdac vg + g1 (vg - vx) + s c3 (vg - vo) + s cg vg + s cgx (vg - vx)
+    At vx:  0  = g1 (vg - vx) + g2 (vo - vx) - g3 vx - s cvx vx - s c2 vo + s cgx (vg - vx)
+    The DAC sits at VCM, which is zero for a differential signal.
+    """
+    s = 2j * np.pi * np.asarray(run["frequency"])
+    vin, vg, vx, vo = (np.asarray(run[name]) for name in ("vin", "vg", "vx", "vo"))
+    zero = np.zeros_like(vg)
+    at_vg = np.stack([vg - vin, vg, vg - vx, zero, zero, s * (vg - vo), s * vg, zero, zero, s * (vg - vx)], axis=1)
+    at_vx = np.stack([zero, zero, vg - vx, vo - vx, -vx, zero, zero, -s * vx, -s * vo, s * (vg - vx)], axis=1)
+    rows = np.concatenate([at_vg, at_vx])
+    right = np.concatenate([np.asarray(run["ig"]), zero])
+    return rows, right
+
+
+def _weighted_solve(rows, right, scale):
+    real_rows = np.concatenate([rows.real, rows.imag]) / np.concatenate([scale, scale])[:, None]
+    real_right = np.concatenate([right.real, right.imag]) / np.concatenate([scale, scale])
+    columns = np.linalg.norm(real_rows, axis=0)
+    if np.any(columns == 0):
+        raise ValueError("an element of the network is not excited by any run")
+    solution, _, rank, _ = np.linalg.lstsq(real_rows / columns, real_right, rcond=None)
+    if rank < rows.shape[1]:
+        raise ValueError("the network runs do not determine every element")
+    return solution / columns
+
+
+def _current_scale(pieces, x):
+    # largest current of a run at each frequency, shared by its two node equations
+    scales = []
+    for rows, right in pieces:
+        terms = np.maximum(np.abs(rows * x).max(axis=1), np.abs(right))
+        count = len(terms) // 2
+        largest = np.maximum(terms[:count], terms[count:])
+        scales.append(np.concatenate([largest, largest]))
+    scale = np.concatenate(scales)
+    if np.any(scale == 0):
+        raise ValueError("a network run carries no current")
+    return scale
+
+
+def fit_network(runs):
+    """Element values of the half circuit from runs driven at different ports.
+
+    Both node equations of a run are weighted by the largest current in either
+    at that frequency, so the fit minimises the KCL error relative to the
+    currents that the run carries. The first pass uses the size of the
+    coefficients alone.
+    """
+    pieces = [network_equations(run) for run in runs]
+    rows = np.concatenate([piece[0] for piece in pieces])
+    right = np.concatenate([piece[1] for piece in pieces])
+
+    scale = np.linalg.norm(rows, axis=1)
+    scale = np.where(scale > 0, scale, 1.0)
+    for _ in range(3):
+        x = _weighted_solve(rows, right, scale)
+        scale = _current_scale(pieces, x)
+    residual = np.abs(rows @ x - right) / scale
+
+    values = dict(zip(("gin", "gdac", "g1", "g2", "g3", "c3", "cg", "cvx", "c2", "cgx"), x))
+    for name in ("gin", "gdac", "g1", "g2", "g3", "c3", "cvx"):
+        if values[name] <= 0:
+            raise ValueError(f"the network fit gives {name} = {values[name]:.4g}, which is not positive; "
+                             "check the signs of the drive currents")
+    fitted = {
+        "rin": 1 / values["gin"],
+        "rdac": 1 / values["gdac"],
+        "r1": 1 / values["g1"],
+        "r2": 1 / values["g2"],
+        "r3": 1 / values["g3"],
+        "c3": values["c3"],
+        "cg": values["cg"],
+        "cgx": values["cgx"],
+        "cvx": values["cvx"],
+        "c2": values["c2"],
+    }
+    errors = {"rms": float(np.sqrt(np.mean(residual**2))), "max": float(residual.max())}
+    return fitted, errors
+
+
+def network_residual(values, runs):
+    """Largest KCL error of the fitted network over every run and frequency,
+    relative to the largest current of the run at that frequency."""
+    x = np.array([1 / values["rin"], 1 / values["rdac"], 1 / values["r1"], 1 / values["r2"], 1 / values["r3"],
+                  values["c3"], values["cg"], values["cvx"], values["c2"], values["cgx"]])
+    pieces = [network_equations(run) for run in runs]
+    rows = np.concatenate([piece[0] for piece in pieces])
+    right = np.concatenate([piece[1] for piece in pieces])
+    return float(np.max(np.abs(rows @ x - right) / _current_scale(pieces, x)))
+
+
+def network_response(values, frequency, drive):
+    """Node voltages and the vg current of the half circuit for one drive
+    ('vg', 'vo' or 'vin', the other two held at zero); the inverse of the fit."""
+    s = 2j * np.pi * np.asarray(frequency)
+    g1, g2, g3 = (1 / values[name] for name in ("r1", "r2", "r3"))
+    one = np.ones_like(s)
+    vg, vo, vin = (one * (drive == name) for name in ("vg", "vo", "vin"))
+    gx = g1 + s * values["cgx"]
+    vx = (gx * vg + (g2 - s * values["c2"]) * vo) / (gx + g2 + g3 + s * values["cvx"])
+    ig = ((vg - vin) / values["rin"] + vg / values["rdac"] + gx * (vg - vx)
+          + s * values["c3"] * (vg - vo) + s * values["cg"] * vg)
+    return {"frequency": np.asarray(frequency), "vin": vin, "vg": vg, "vx": vx, "vo": vo, "ig": ig}
+
+
+# OPAMP GAIN
+
+def gain_model(frequency, a0, p1_hz, p2_hz, z_hz):
+    s = 2j * np.pi * np.asarray(frequency)
+    numerator = 1 + (s / (2 * np.pi * z_hz) if z_hz else 0)
+    denominator = (1 + s / (2 * np.pi * p1_hz)) * (1 + (s / (2 * np.pi * p2_hz) if p2_hz else 0))
+    return a0 * numerator / denominator
+
+
+def _log_error(parameters, frequency, gain):
+    model = gain_model(frequency, *np.exp(parameters))
+    ratio = np.log(model / gain)
+    return np.concatenate([ratio.real, ratio.imag])
+
+
+def fit_gain(frequency, gain):
+    """a0, p1_hz, p2_hz and z_hz of A(s) = a0 (1 + s/wz) / ((1 + s/wp1)(1 + s/wp2)).
+
+    Levenberg-Marquardt on the complex logarithm of the ratio of model and
+    data, so that every frequency counts by its relative error in magnitude
+    and phase. The start takes a0 from the lowest frequency and p1 from the
+    3 dB point.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(gain)
+    if len(frequency) < 8:
+        raise ValueError("the gain fit needs at least 8 frequencies")
+    a0 = abs(gain[0])
+    below = np.nonzero(np.abs(gain) < a0 / math.sqrt(2))[0]
+    if len(below) == 0:
+        raise ValueError("the gain does not fall by 3 dB within the sweep")
+    p1 = frequency[below[0]]
+    p2 = 10 * p1
+    z = 30 * p1
+
+    parameters = np.log([a0, p1, p2, z])
+    error = _log_error(parameters, frequency, gain)
+    damping = 1e-3
+    for _ in range(100):
+        jacobian = np.empty((error.size, parameters.size))
+        for index in range(parameters.size):
+            step = np.zeros_like(parameters)
+            step[index] = 1e-6
+            jacobian[:, index] = (_log_error(parameters + step, frequency, gain) - error) / 1e-6
+        normal = jacobian.T @ jacobian
+        update = np.linalg.solve(normal + damping * np.diag(np.diag(normal)), -jacobian.T @ error)
+        trial = _log_error(parameters + update, frequency, gain)
+        if trial @ trial < error @ error:
+            parameters, error = parameters + update, trial
+            damping = max(damping / 10, 1e-12)
+            if np.max(np.abs(update)) < 1e-10:
+                break
+        else:
+            damping *= 10
+            if damping > 1e12:
+                break
+
+    a0, p1, p2, z = np.exp(parameters)
+    p1, p2 = sorted((p1, p2))
+    relative = np.abs(gain_model(frequency, a0, p1, p2, z) / gain - 1)
+    fitted = {"a0": a0, "p1_hz": p1, "p2_hz": p2, "z_hz": z}
+    return fitted, {"rms": float(np.sqrt(np.mean(relative**2))), "max": float(relative.max())}
+
+
+def read_gain(path):
+    table = read(path, "frequency")
+    vg = table.get("v(xdut.xcore.vgp) - v(xdut.xcore.vgn)")
+    vo = table.get("v(xdut.vop) - v(xdut.von)")
+    return table.scale, -vo / vg
+
+
+def loop_response(values, frequency, rsource=100.0):
+    """vq/vin of the model with the DAC held, from its half-circuit equations."""
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    gain = gain_model(frequency, values["a0"], values["p1_hz"], values["p2_hz"], values["z_hz"])
+    g1, g2, g3 = (1 / values[name] for name in ("r1", "r2", "r3"))
+    gs = 1 / (rsource + values["rin"])
+
+    # vg and vx with vo = -A vg and a unit source
+    gx = g1 + s * values["cgx"]
+    m11 = s * (values["cg"] + values["c3"]) + s * values["c3"] * gain + gs + 1 / values["rdac"] + gx
+    m12 = -gx
+    m21 = -gx + (g2 - s * values["c2"]) * gain
+    m22 = s * values["cvx"] + gx + g2 + g3
+    vg = gs * m22 / (m11 * m22 - m12 * m21)
+    return gain * vg
+
+
+def calibrate_resonance(values, frequency, target):
+    """values with c3 scaled by a and c2 by a*b, so that the model's f0 and 1/Q
+    equal the target's. Newton's method on (log f0, 1/Q) over (log a, log b)."""
+    def resonance_of(log_scales):
+        a, b = np.exp(log_scales)
+        trial = {**values, "c3": a * values["c3"], "c2": a * b * values["c2"]}
+        found = resonance.fit_resonance(frequency, loop_response(trial, frequency), unstable=True)
+        return np.array([math.log(found["f0"]), 1 / found["q"]]), trial
+
+    wanted = np.array([math.log(target["f0"]), 1 / target["q"]])
+    log_scales = np.zeros(2)
+    for _ in range(20):
+        reached, trial = resonance_of(log_scales)
+        miss = reached - wanted
+        if abs(miss[0]) < CALIBRATION_TOLERANCE and abs(miss[1]) < CALIBRATION_TOLERANCE:
+            break
+        jacobian = np.empty((2, 2))
+        for index in range(2):
+            step = np.zeros(2)
+            step[index] = 1e-4
+            jacobian[:, index] = (resonance_of(log_scales + step)[0] - reached) / 1e-4
+        log_scales = log_scales - np.linalg.solve(jacobian, miss)
+    else:
+        raise ValueError("the calibration of C3 and C2 to the transistors' resonance does not converge")
+    scales = np.exp(log_scales)
+    if np.any(np.abs(np.array([scales[0], scales[0] * scales[1]]) - 1) > CALIBRATION_LIMIT):
+        raise ValueError(f"the resonance needs C3 x {scales[0]:.4f} and C2 x {scales[0] * scales[1]:.4f}, "
+                         f"more than {100 * CALIBRATION_LIMIT:g} % from the network fit")
+    return trial, scales
+
+
+def read_resonance(path):
+    table = read(path, "frequency")
+    return table.scale, table.get("v(xdut.von) - v(xdut.vop)") / table.get("v(sigp) - v(sign)")
+
+
+# NOISE
+
+def input_noise(frequency, output_noise, gain):
+    """White input-referred density (V^2/Hz): the output density over |gain|^2,
+    averaged over the band in linear frequency."""
+    frequency = np.asarray(frequency, dtype=float)
+    output_noise = np.asarray(output_noise, dtype=float)
+    if np.any(~np.isfinite(output_noise)) or np.any(output_noise <= 0):
+        raise ValueError("the output noise holds a zero, negative or non-finite value; was .noise run with KLU?")
+    density = output_noise**2 / np.abs(gain) ** 2
+    return float(np.trapezoid(density, frequency) / (frequency[-1] - frequency[0]))
+
+
+def read_noise(noise_path, gain_path):
+    noise = read(noise_path, "frequency")
+    gain = read(gain_path, "frequency")
+    if len(noise) != len(gain) or not np.allclose(noise.scale, gain.scale, rtol=1e-9):
+        raise wrdata.DataError(f"{noise_path} and {gain_path} have different frequencies")
+    response = gain.get("v(xdut.von) - v(xdut.vop)") / gain.get("v(sigp) - v(sign)")
+    return noise.scale, noise.real("onoise_spectrum"), response
+
+
+# TRANSIENTS
+
+def crossings(time_axis, values, level, rising):
+    values = np.asarray(values)
+    if rising:
+        found = np.nonzero((values[:-1] < level) & (values[1:] >= level))[0]
+    else:
+        found = np.nonzero((values[:-1] >= level) & (values[1:] < level))[0]
+    fraction = (level - values[found]) / (values[found + 1] - values[found])
+    return time_axis[found] + fraction * (time_axis[found + 1] - time_axis[found])
+
+
+def clock_edges(table):
+    half_supply = 0.5 * float(np.mean(table.real("v(vdd)")))
+    edges = crossings(table.scale, table.real("v(clk)"), half_supply, True)
+    if len(edges) < 2:
+        raise ValueError(f"{table.path}: fewer than two rising clock edges")
+    return edges, half_supply
+
+
+def comparator_delay(table, rising_edges, falling_edges):
+    """Mean delay from a rising clock edge to the output that it moves, both
+    at half the supply, over the edges that should move up or dn.
+
+    rising_edges and falling_edges map an output name to the indices of the
+    clock edges that should raise or lower it.
+    """
+    edges, level = clock_edges(table)
+    delays = {}
+    for output in ("up", "dn"):
+        values = table.real(f"v({output})")
+        for direction, wanted in (("rise", rising_edges[output]), ("fall", falling_edges[output])):
+            moves = crossings(table.scale, values, level, direction == "rise")
+            for index in wanted:
+                if index >= len(edges):
+                    raise ValueError(f"{table.path}: no clock edge {index}")
+                after = moves[(moves > edges[index]) & (moves < edges[index] + TS / 2)]
+                if len(after) != 1:
+                    raise ValueError(f"{table.path}: {output} does not {direction} once within "
+                                     f"half a clock of edge {index}")
+                delays[f"{output}_{direction}_{index}"] = after[0] - edges[index]
+    return float(np.mean(list(delays.values()))), delays
+
+
+def decisions(table, settle=5e-9):
+    """vq at each rising clock edge and the up and dn that the edge produced,
+    read settle after it."""
+    edges, level = clock_edges(table)
+    edges = edges[edges + settle <= table.scale[-1]]
+    vq = np.interp(edges, table.scale, table.real("v(vq)"))
+    up = np.interp(edges + settle, table.scale, table.real("v(up)")) > level
+    dn = np.interp(edges + settle, table.scale, table.real("v(dn)")) > level
+    return vq, up, dn
+
+
+def trip_points(vq, decided):
+    """Trip points of one output on a ramp that crosses it once and comes back:
+    the midpoints between the last vq at one decision and the first at the other."""
+    changes = np.nonzero(decided[1:] != decided[:-1])[0]
+    if len(changes) != 2:
+        raise ValueError(f"the output changes {len(changes)} times on the ramp, twice expected")
+    first, second = changes
+    return (vq[first] + vq[first + 1]) / 2, (vq[second] + vq[second + 1]) / 2
+
+
+def comparator_offset(table):
+    """comp_offset of the model (vq + comp_offset is compared with +-vth) and
+    the hysteresis, from ramps that cross +vth and -vth and return."""
+    vq, up, dn = decisions(table)
+    positive = vq > 0
+    up_on, up_off = trip_points(vq[positive], up[positive])
+    dn_on, dn_off = trip_points(vq[~positive], dn[~positive])
+    if not (up[positive][0] == 0 and dn[~positive][0] == 0):
+        raise ValueError("the ramps do not start inside the thresholds")
+    trip_up = (up_on + up_off) / 2
+    trip_dn = (dn_on + dn_off) / 2
+    return {
+        "comp_offset": -(trip_up + trip_dn) / 2,
+        "trip_up": trip_up,
+        "trip_dn": trip_dn,
+        "hysteresis_up": up_on - up_off,
+        "hysteresis_dn": dn_off - dn_on,
+    }
+
+
+def path_resistance(path, current):
+    table = read(path, "v-sweep")
+    slope = np.polyfit(table.scale, table.real(current), 1)[0]
+    if slope >= 0:
+        raise ValueError(f"{path}: the held DAC path has no positive resistance")
+    return -1 / slope
+
+
+def dac_pulses(table, resistance, codes):
+    """Start, end and area (V s) of each differential DAC pulse.
+
+    The differential current into the virtual grounds, less its held level,
+    times the resistance of the held path is the equivalent DAC voltage that
+    the model applies through rdac. codes maps a clock edge index to the sign
+    of the pulse that it starts (-1 for up, +1 for dn).
+    """
+    edges, _ = clock_edges(table)
+    current = table.real("i(vvgp)") - table.real("i(vvgn)")
+    voltage = current * resistance
+    quiet_edge = max(codes) + 1
+    if quiet_edge + 1 >= len(edges):
+        raise ValueError(f"{table.path}: the run ends before the held clock after the last pulse")
+    quiet = (table.scale > edges[quiet_edge] + TS / 4) & (table.scale < edges[quiet_edge + 1] + TS / 4)
+    held = np.trapezoid(voltage[quiet], table.scale[quiet]) / (np.ptp(table.scale[quiet]))
+
+    pulses = []
+    for index, sign in codes.items():
+        window = (table.scale >= edges[index] + TS / 4) & (table.scale <= edges[index + 1] + TS / 4)
+        times = table.scale[window]
+        level = (voltage[window] - held) * sign
+        middle = (times > edges[index] + 0.65 * TS) & (times < edges[index] + 0.95 * TS)
+        plateau = float(np.mean(level[middle]))
+        if plateau <= 0:
+            raise ValueError(f"{table.path}: the pulse after edge {index} has the wrong sign")
+        starts = crossings(times, level, plateau / 2, True)
+        ends = crossings(times, level, plateau / 2, False)
+        if len(starts) != 1 or len(ends) != 1:
+            raise ValueError(f"{table.path}: the pulse after edge {index} crosses half its height "
+                             f"{len(starts)} and {len(ends)} times")
+        pulses.append({
+            "start": starts[0] - edges[index],
+            "end": ends[0] - edges[index],
+            "area": float(np.trapezoid(level, times)),
+            "plateau": plateau,
+        })
+    return pulses
+
+
+def dac_parameters(pulses):
+    start = float(np.mean([pulse["start"] for pulse in pulses]))
+    end = float(np.mean([pulse["end"] for pulse in pulses]))
+    area = float(np.mean([pulse["area"] for pulse in pulses]))
+    return {"dac_start": start, "dac_end": end, "dac_volts": area / (end - start)}
+
+
+# RUNS
+
+def build_deck(root, body, header, netlist, includes, code=None):
+    lines = (root / body).read_text().splitlines()
+    deck = [lines[0], f".include {header}", f".include {netlist}"]
+    deck += [f".include {root / name}" for name in includes]
+    if code is not None:
+        deck.append(f".param code = {code}")  # the last definition wins over the table's
+    deck += lines[1:]
+    return "\n".join(deck) + "\n"
+
+
+def run_decks(root, folder, header, netlist, decks, parallel=2, code=None):
+    """Run every deck in folder, at most parallel at a time, and return the
+    wall time of each. A deck fails on a non-zero exit, an 'Error' line in its
+    log or a missing output."""
+    for deck in decks:
+        (folder / f"{deck.name}.sp").write_text(
+            build_deck(root, Path("benches/model") / f"{deck.name}.sp", header, netlist, deck.includes, code))
+        for output in deck.outputs:
+            (folder / output).unlink(missing_ok=True)
+
+    waiting = list(decks)
+    running = {}
+    seconds = {}
+    failures = []
+    while waiting or running:
+        while waiting and len(running) < parallel:
+            deck = waiting.pop(0)
+            log = open(folder / f"{deck.name}.log", "w")
+            process = subprocess.Popen(["ngspice", "-b", f"{deck.name}.sp"], cwd=folder,
+                                       stdout=log, stderr=subprocess.STDOUT)
+            running[deck.name] = (deck, process, log, time.monotonic())
+        time.sleep(0.2)
+        for name in list(running):
+            deck, process, log, started = running[name]
+            if process.poll() is None:
+                continue
+            log.close()
+            del running[name]
+            seconds[name] = time.monotonic() - started
+            text = (folder / f"{name}.log").read_text(errors="replace")
+            errors = [line.strip() for line in text.splitlines() if "error" in line.lower()]
+            missing = [output for output in deck.outputs if not (folder / output).is_file()]
+            if process.returncode != 0 or errors or missing:
+                failures.append(f"{name}: exit {process.returncode}, "
+                                f"{errors[0] if errors else 'no error line'}, missing {missing or 'nothing'}")
+    if failures:
+        raise ValueError("ngspice failed in " + "; ".join(failures) + f" (logs in {folder})")
+    return seconds
+
+
+# DELAY DECK EDGES
+# Edge k decides the vq that the deck applies before it: 0.11 at 1 and 3,
+# 0.09 at 2, -0.11 at 5 and 7, -0.09 at 6.
+DELAY_RISING = {"up": [1, 3], "dn": [5, 7]}
+DELAY_FALLING = {"up": [2], "dn": [6]}
+
+# DAC DECK CODES
+# Pulses follow edges 1 to 6: up dn up dn both up, then none.
+DAC_CODES = {1: -1, 2: 1, 3: -1, 4: 1, 6: -1}
+
+
+def characterise(folder):
+    network_runs = [read_network(folder / name) for name in ("network_vg.txt", "network_vo.txt", "network_in.txt")]
+    in_band = [{name: value[run["frequency"] <= NETWORK_FIT_MAX_HZ * 1.001] for name, value in run.items()}
+               for run in network_runs]
+    network, network_error = fit_network(in_band)
+    sweep_error = network_residual(network, network_runs)
+
+    frequency, gain = read_gain(folder / "gain.txt")
+    opamp, gain_error = fit_gain(frequency, gain)
+
+    frequency, output_noise, response = read_noise(folder / "noise.txt", folder / "noise_gain.txt")
+    noise = input_noise(frequency, output_noise, response)
+
+    delay, _ = comparator_delay(read(folder / "comparator_delay.txt", "time"), DELAY_RISING, DELAY_FALLING)
+    offset = comparator_offset(read(folder / "comparator_offset.txt", "time"))
+
+    resistance = np.mean([path_resistance(folder / "dac_path_p.txt", "i(vvgp)"),
+                          path_resistance(folder / "dac_path_n.txt", "i(vvgn)")])
+    pulses = dac_pulses(read(folder / "dac.txt", "time"), resistance, DAC_CODES)
+    dac = dac_parameters(pulses)
+
+    # The comparators trip a little beyond VTHP - VTHN, because the signal and
+    # threshold pairs do not have exactly equal gain, so vth is the measured trip.
+    vth = (offset["trip_up"] - offset["trip_dn"]) / 2
+    values = {"ts": TS, "vth": vth, "noise_v2_hz": noise, "comp_delay": delay,
+              "comp_offset": offset["comp_offset"], **network, **opamp, **dac}
+
+    # A circuit whose resonator is broken shows no resonance to calibrate to.
+    # Its model then keeps the network as fitted, and the run says so.
+    frequency, transistor = read_resonance(folder / "gain.txt")
+    try:
+        measured = resonance.fit_resonance(frequency, transistor)
+    except ValueError as error:
+        print(f"note: no resonance in the transistors' vq/vin ({error}); C3 and C2 stay as fitted")
+        measured = None
+    if measured is not None:
+        fitted = resonance.fit_resonance(frequency, loop_response(values, frequency), unstable=True)
+        values, scales = calibrate_resonance(values, frequency, measured)
+        modelled = resonance.fit_resonance(frequency, loop_response(values, frequency), unstable=True)
+
+    areas = [pulse["area"] for pulse in pulses]
+    figures = {
+        "network_error_rms_pct": 100 * network_error["rms"],
+        "network_error_max_pct": 100 * network_error["max"],
+        "network_sweep_error_max_pct": 100 * sweep_error,
+        "gain_error_rms_pct": 100 * gain_error["rms"],
+        "gain_error_max_pct": 100 * gain_error["max"],
+        "gain_error_max_300mhz_pct": 100 * float(np.max(np.abs(
+            gain_model(frequency[frequency <= 300e6], **opamp) / gain[frequency <= 300e6] - 1))),
+        "noise_nv_rthz": 1e9 * math.sqrt(noise),
+        "noise_dbfs": 10 * math.log10(noise * BAND_HZ / FULL_SCALE_POWER),
+        "comp_trip_mv": 1e3 * (offset["trip_up"] - offset["trip_dn"]) / 2,
+        "dac_path_ohm": resistance,
+        "dac_area_spread_pct": 100 * np.ptp(areas) / np.mean(areas),
+        "transistor_resonance": 0 if measured is None else 1,
+    }
+    if measured is not None:
+        figures.update({
+            "transistor_f0_mhz": measured["f0"] / 1e6,
+            "transistor_q": measured["q"],
+            "fitted_f0_mhz": fitted["f0"] / 1e6,
+            "fitted_q": fitted["q"],
+            "model_f0_mhz": modelled["f0"] / 1e6,
+            "model_q": modelled["q"],
+            "c3_calibration_pct": 100 * (scales[0] - 1),
+            "c2_calibration_pct": 100 * (scales[0] * scales[1] - 1),
+        })
+    if network_error["rms"] > NETWORK_RMS_LIMIT:
+        raise ValueError(f"the lumped network leaves a {100 * network_error['rms']:.2f} % rms KCL error "
+                         f"up to {NETWORK_FIT_MAX_HZ / 1e6:g} MHz")
+    return values, figures
+
+
+def main(argv=None):
+    p = argparse.ArgumentParser(prog="python -m ctdsm.characterise",
+                                description="Model parameters of the modulator at the corner that signoff sets.")
+    p.add_argument("--out", required=True, help="parameter file to write")
+    p.add_argument("--reuse", action="store_true", help="fit the outputs already in the run folder")
+    p.add_argument("--code", type=int, choices=range(16), help="bank code in place of the table's (sweeps only)")
+    args = p.parse_args(argv)
+
+    folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise ValueError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and cell netlist")
+
+    seconds = {}
+    if not args.reuse:
+        seconds = run_decks(Path.cwd(), folder, header, netlist, DECKS, code=args.code)
+    values, figures = characterise(folder)
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    model.write_params(args.out, values, f"ctdsm model parameters at corner {corner}, "
+                                   "from the extracted core by python -m ctdsm.characterise")
+    cli.emit({**figures, **{f"{name}_s": value for name, value in seconds.items()}})
+
+
+if __name__ == "__main__":
+    sys.exit(cli.run(main))

@@ -126,3 +126,28 @@ Each entry is a failure met while building, with its cause and the fix taken.
 - Failure: the comparator, DAC and input-mux decks failed at every crossing with "the deck ran at 27 C, not -20 C".
 - Cause: each deck set its own `.temp 27`, which came after the corner's temperature.
 - Fix: the decks no longer set a temperature; run alone they still simulate at ngspice's default of 27 C.
+
+## Function step held at the print step
+- Failure: each function run on the extracted core took about 20 minutes, so the clean-clone CI run took about 45 minutes on 8 cores.
+- Cause: `tran 100p 9.001u` lets ngspice take no step longer than the 100 ps print step, and 82,779 of the run's 104,078 time points sat at that cap between clock edges, where the loop filter is smooth.
+- Fix: the step is capped at 1 ns instead (`tran 100p 9.001u 0 1n`), which gives 34,301 points and about 8 minutes at tt. At tt the run read 0.527 % FS against 0.45 % FS with the 100 ps cap, 0.430 % FS with a 400 ps cap and 0.527 % FS with a 2 ns cap (`signoff sim ... function --corner tt`, extracted core). The code streams part at clock 31 to 113 and the spread between them is that of two equally good streams, so the 1 ns cap was taken.
+
+## Model resonance off at ss_cold
+- Failure: the first characterisation put the model's resonance at 0.549 MHz with Q 105 at ss_cold, against 0.580 MHz and Q 27 for the extracted core, and stopped.
+- Cause: near the resonance the current that vo drives into vg through C3 and the one through R1, R2 and C2 nearly cancel, so a lumped fit good to 0.1 % of the node currents can still move the resonance by several percent. The fit had no capacitance from vg to vx (it reads 10 fF at tt and 54 to 86 fF at ss_cold), and at ss_cold the switched bank units fall away behind their switches from about 3 MHz (C3 reads 752 fF at 10 kHz and 670 fF above 10 MHz at code 2). The network and the loaded gain read as measured matrices at each frequency (no lumped fit) give exactly the transistors' 0.5797 MHz and Q 27.2, so the lumped model was at fault, not the decks.
+- Fix: a vg-to-vx capacitance (cgx) in the network, a fit that stops at the band edge, and a last step that scales C3 and C2 until the model resonates at the transistors' f0 and Q. The scales are printed (-0.3 % at tt, -3.7 % at ss_cold), and the run stops if either is more than 5 %.
+
+## Bank switches weak at ss_cold
+- Failure: at ss_cold the switched units of each bank reach their signal node through about 0.5 MOhm (a time constant of about 40 ns for the 2-unit bit of C3, from the characterisation's network run), against about 3 ns at tt.
+- Cause: the transmission gates pass VCM (0.9 V) from a 1.71 V supply, so at -20 C both devices have little overdrive once the body effect is counted.
+- Fix: none in this round. In the band (0.58 MHz) the switched units still carry 98 % of their current, the transistor resonator meets its Q rows at ss_cold, and the model's calibration takes up the rest. It is listed in `signoff/pending`, because it is the likely cause of the bank-range miss at the slow, cold crossing, where every bit is switched in.
+
+## Opamp gain in two poles and a zero
+- Failure: the loaded gain A(s) fits the form a0 (1 + s/wz) / ((1 + s/wp1)(1 + s/wp2)) only to 29 % rms from 10 kHz to 2 GHz (35 % at worst below 300 MHz).
+- Cause: the feedforward pair lifts the phase from -135 degrees near 40 MHz to -125 degrees near 250 MHz, and a pole pair near 2 GHz follows; two poles and a zero cannot follow both.
+- Fix: none; the resonance calibration covers the band, and the agreement bench compares the model with the transistors on the function stimulus (0.10 % FS rms at tt).
+
+## Characterisation without internal net names
+- Failure: the first try of the circuit-model fault (C2 tied to its own half in the drawing only) stopped the characterisation with "no such vector xcore.vxp".
+- Cause: signoff names the nets of an extraction after the schematic only where LVS matches, and a drawing slip alone fails LVS, so the vx and vg nets lost their names.
+- Fix: the planted fault makes the slip in the core's netlist and in its drawing alike, as a designer who drew what the schematic said would, so LVS matches and the characterisation reads C2 with the wrong sign.

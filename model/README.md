@@ -1,0 +1,40 @@
+# Real-number model
+
+`ctdsm_model.sv` models the modulator with real numbers for Icarus Verilog (`iverilog -g2012`). It solves the half-circuit of the resonator around an opamp with a measured gain A(s), decides up and dn at each rising clock edge from vq with the comparator's offset, and feeds back the DAC pulse with its measured start, end and level. Input-referred white noise is added to the source voltage. `model_tb.sv` runs it on a DC level followed by a sine and writes the codes.
+
+## Ports
+
+| Port | Direction | Type | Meaning |
+|---|---|---|---|
+| clk | in | logic | clock, the rising edge decides |
+| test | in | logic | 1 selects vtst in the input mux |
+| vin | in | real | differential source voltage in front of inp/inn (V) |
+| vtst | in | real | differential source voltage in front of tstp/tstn (V) |
+| up, dn | out | logic | comparator outputs, comp_delay after the deciding edge |
+
+## Settings
+
+| Plusarg | Default | Meaning |
+|---|---|---|
+| `+params=FILE` | none | parameter file, read at time 0 |
+| `+seed=N` | 1 | seed of the noise |
+| `+noise=0` | on | switches the noise off (exactly zero) |
+| `+rsource=OHM` | 100 | source resistance a side |
+| `+steps=N` | 50 | steps a clock, for checks |
+
+The parameter file holds one `name value` pair a line in SI units, with `#` comment lines. `python/ctdsm/model.py` lists the names, and `python -m ctdsm.model plan-params FILE` writes the plan's values. Any missing, repeated, unknown or garbled entry ends the run with `$fatal`.
+
+## Testbench
+
+`model_tb.sv` takes the clock period from the parameter file and makes both phases exactly ts/2, with the first rising edge at ts/2. The input is `+dc` before `+t0` and `+amplitude` times a sine of `+frequency` from `+t0` on, updated 50 times a clock. It writes the edge time, up and dn of `+clocks` rising edges to `+codes=FILE`, reading them at the falling edge, so comp_delay must be below ts/2. For checks, `+trace=FILE` writes every model step: its end time, length, noise sample, mean DAC voltage, the DAC area so far and vq.
+
+## Notes
+
+- The network is discretised exactly for inputs held over a step, so the model is stable for any opamp, and a 2 GHz loaded opamp costs no more time than a slow one. The grid restarts at every rising edge, and vq is decided exactly on the edge.
+- The DAC voltage of a step is its mean over the step, so the pulse area is exact whatever the step and wherever the pulse starts.
+- The noise is one Gaussian sample a step with variance noise_v2_hz/(2 step), which gives the one-sided density noise_v2_hz.
+- The model waits for its first rising edge and stays at rest until then. A rising edge that comes sooner than ts after the previous one ends the run, and a late edge is reached with one step of its own length.
+- A testbench reads `dut.ready` before it uses `dut.ts`, as `model_tb.sv` does for its clock.
+- A 16384-clock run takes about half a minute on one core.
+
+`python -m ctdsm.model run --params FILE` compiles both files, runs 512 settling clocks and 16384 clocks of a -3 dBFS coherent sine (67 cycles, 262 kHz), and prints the Hann-windowed SNDR in the 1 MHz band.
