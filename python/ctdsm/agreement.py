@@ -29,13 +29,23 @@ def transistor_deck(root, body, header, netlist, includes):
     return "\n".join(deck) + "\n"
 
 
-def run_transistors(root, folder, header, netlist, args):
+def start_transistors(root, folder, header, netlist, args):
     (folder / "function.sp").write_text(transistor_deck(root, args.deck, header, netlist, args.include))
     (folder / "function.txt").unlink(missing_ok=True)
-    with open(folder / "function.log", "w") as log:
-        process = subprocess.run(["ngspice", "-b", "function.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    log = open(folder / "function.log", "w")
+    return subprocess.Popen(["ngspice", "-b", "function.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT), log
+
+
+def characterise(params):
+    """The model's parameters at this corner, by the characterisation's own command."""
+    process = subprocess.run([sys.executable, "-m", "ctdsm.characterise", "--out", str(params)],
+                             capture_output=True, text=True)
+    print(process.stdout, end="")
     if process.returncode != 0:
-        raise ValueError(f"ngspice exited with {process.returncode}, see {folder / 'function.log'}")
+        raise ValueError(f"the characterisation failed: {process.stderr.strip()}")
+
+
+def read_transistor_codes(folder, args):
     table = wrdata.read(folder / "function.txt")
     stamps, codes, ambiguous = function.read_codes(table, "v(clk)", "v(up)", "v(dn)", "v(vdds)")
     _, sine = function.select_segments(stamps, args.t0, args.dc_clocks, args.sine_clocks)
@@ -82,7 +92,7 @@ def parser():
     p.add_argument("--dc-clocks", type=int, default=64)
     p.add_argument("--sine-clocks", type=int, default=512)
     p.add_argument("--advance", type=float, default=0.76, help="lead of the signal transfer (clocks)")
-    p.add_argument("--params", help="parameter file that the characterisation wrote in this run")
+    p.add_argument("--params", help="parameter file for the characterisation to write in this run")
     return p
 
 
@@ -96,7 +106,16 @@ def main(argv=None):
     if not args.params:
         raise ValueError("--params must name the parameter file of this run")
 
-    transistor_stamps, transistor_codes = run_transistors(Path.cwd(), folder, header, netlist, args)
+    # The transistor run is the long one, so the characterisation runs beside it.
+    process, log = start_transistors(Path.cwd(), folder, header, netlist, args)
+    try:
+        characterise(Path(args.params))
+    finally:
+        process.wait()
+        log.close()
+    if process.returncode != 0:
+        raise ValueError(f"ngspice exited with {process.returncode}, see {folder / 'function.log'}")
+    transistor_stamps, transistor_codes = read_transistor_codes(folder, args)
     model_stamps, model_codes, model_t0 = run_model(folder, Path(args.params), args)
     cli.emit({
         "error_pct_fs_rms": compare(transistor_codes, model_codes),

@@ -151,3 +151,13 @@ Each entry is a failure met while building, with its cause and the fix taken.
 - Failure: the first try of the circuit-model fault (C2 tied to its own half in the drawing only) stopped the characterisation with "no such vector xcore.vxp".
 - Cause: signoff names the nets of an extraction after the schematic only where LVS matches, and a drawing slip alone fails LVS, so the vx and vg nets lost their names.
 - Fix: the planted fault makes the slip in the core's netlist and in its drawing alike, as a designer who drew what the schematic said would, so LVS matches and the characterisation reads C2 with the wrong sign.
+
+## Test-mode runs stopped by time reversal
+- Failure: the first set of `make testmode` runs failed at ss_cold and -0.5 FS, where ngspice logged "time reversal" from Icarus's shim near edge 1111.
+- Cause: d_cosim cuts the analog step whenever the logic's output comes more than its delay after the logic's time, and with a 10 ps delay that happened at nearly every output edge. Once an XSPICE device is in the circuit, ngspice also lowers trtol from 7 to 1, which makes every run slower (15 to 37 minutes a run).
+- Fix: a d_cosim delay of 300 ps, about a flop's clock-to-Q. tt gave the same sums with both delays. Setting xtrtol back to 7 gave the same time reversals in a short run, so it was left at ngspice's value.
+
+## Planted polarity fault held CI for a whole function run
+- Failure: with the DAC outputs swapped (`swapped_polarity`) the function deck still ran all 9 us, so the fault stage of CI took about 10 minutes.
+- Cause: the loop rails within a few clocks, and nothing stopped the transient.
+- Fix: the deck stops once |vq| passes 0.9 V after the 16 settling clocks (at most 0.36 V on its stimulus), and ends with an error line. With the fault the run stops at about 250 ns in 25 s; without it the figures at all three corners are the same as before the monitor.
