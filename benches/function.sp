@@ -73,23 +73,12 @@ csdo sdo 0 20f
 rframe frame 0 1meg
 cframe frame 0 20f
 
-* RAIL MONITOR
-* Once the loop has settled (16 clocks, as the post skips) |vq| stays below
-* 0.36 V on this stimulus, so 0.9 V means the loop has railed and the rest of
-* the run can only repeat it. The operating point at t = 0 may sit railed.
-bmonitor vq_monitor 0 v = time > 16 * {ts} ? abs(v(xdut.von) - v(xdut.vop)) : 0
-
 .control
-save v(clk) v(up) v(dn) v(vdds) i(vvdd) v(vcms) i(vvcm) v(vrefps) i(vvrefp) v(vrefns) i(vvrefn) v(vthps) i(vvthp) v(vthns) i(vvthn) v(vq_monitor)
+save v(clk) v(up) v(dn) v(vdds) i(vvdd) v(vcms) i(vvcm) v(vrefps) i(vvrefp) v(vrefns) i(vvrefn) v(vthps) i(vvthp) v(vthns) i(vvthn)
 
 * The step is capped at 1 ns, not at the 100 ps print step. Between edges the
 * loop filter is smooth, and the cap at 100 ps held four steps in five.
-stop when v(vq_monitor) > 0.9
 tran 100p 9.001u 0 1n
-let stop_time = vecmax(time)
-if stop_time < 9e-6
-  echo "Error: |vq| passed 0.9 V, so the loop railed and the run was stopped"
-end
 set wr_singlescale
 set wr_vecnames
 wrdata function.txt v(clk) v(up) v(dn) v(vdds) i(vvdd) v(vcms) i(vvcm) v(vrefps) i(vvrefp) v(vrefns) i(vvrefn) v(vthps) i(vvthp) v(vthns) i(vvthn)

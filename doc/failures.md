@@ -157,7 +157,7 @@ Each entry is a failure met while building, with its cause and the fix taken.
 - Cause: d_cosim cuts the analog step whenever the logic's output comes more than its delay after the logic's time, and with a 10 ps delay that happened at nearly every output edge. Once an XSPICE device is in the circuit, ngspice also lowers trtol from 7 to 1, which makes every run slower (15 to 37 minutes a run).
 - Fix: a d_cosim delay of 300 ps, about a flop's clock-to-Q. tt gave the same sums with both delays. Setting xtrtol back to 7 gave the same time reversals in a short run, so it was left at ngspice's value.
 
-## Planted polarity fault held CI for a whole function run
-- Failure: with the DAC outputs swapped (`swapped_polarity`) the function deck still ran all 9 us, so the fault stage of CI took about 10 minutes.
-- Cause: the loop rails within a few clocks, and nothing stopped the transient.
-- Fix: the deck stops once |vq| passes 0.9 V after the 16 settling clocks (at most 0.36 V on its stimulus), and ends with an error line. With the fault the run stops at about 250 ns in 25 s; without it the figures at all three corners are the same as before the monitor.
+## Early stop of a railed loop
+- Failure: to shorten the fault stage of CI, the function deck was made to stop once |vq| passed 0.9 V after the 16 settling clocks, which with the DAC outputs swapped (`swapped_polarity`) ended the run at about 250 ns. The clean-clone CI run of 8ff19e0 then failed its fault check with "no item of spec:function_tt went from pass to fail".
+- Cause: signoff counts a run that gives no figure as not measured, not as a failed row, so a planted fault must be caught by a figure over the limit.
+- Fix: the monitor was taken out again, and the fault reruns the whole function deck, as in the clean-clone CI run of df08d6f, where the fault check passed.
