@@ -4,8 +4,8 @@
 
 * MODULATOR
 * up = (von - vop > vthp - vthn) and dn = (von - vop < vthn - vthp), taken from
-* the second comparator's qb. The test-mode logic is not in this netlist yet, so
-* rst_n is unused and sdo and frame are undriven.
+* the second comparator's qb. The test-mode logic is a block of its own, so rst_n
+* is unused and sdo and frame are undriven here (make testmode joins them).
 .subckt ctdsm vdd vss inp inn tstp tstn test clk rst_n vcm vrefp vrefn vthp vthn ibias
 + c2[3] c2[2] c2[1] c2[0] c3[3] c3[2] c3[1] c3[0] up dn sdo frame
 xmux inp inn tstp tstn test ap an vdd vss inmux

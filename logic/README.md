@@ -23,7 +23,7 @@ We number the rising edges of clk from edge 0, the edge after which the second t
 - frame is high after edges 1090 to 1101 (exactly 12 clocks). sdo carries bit 11 first and should be sampled on the falling edge while frame is high.
 - The logic then waits for test to be low before a new rising edge is accepted. The same holds after reset, so test held high through reset starts nothing.
 
-With the model at the plan's values, the three levels give sums of −507, 0 and +507.
+In the logic bench (`python -m ctdsm.logic bench`, the model with the plan's values) the three levels give sums of −507, 0 and +507. The transistor modulator with the extracted core gives the same sums at tt (`make testmode`, `doc/testmode.md`).
 
 ## Verification
 
@@ -39,11 +39,13 @@ The reset test starts with every input and register unknown, holds rst_n low for
 
 The logic bench drives `testmode` from `ctdsm_model` with the plan's parameters (written by `python -m ctdsm.model plan-params`). It applies the three levels in turn and compares each decoded sum with its own count of the codes at edges 65 to 1088, and with the nominal ±512 or 0 within 32 counts. The model is clocked a quarter period ahead of the clk pin, so that each code can reach the logic at a new random delay from 0.05 to 3 ns after the pin's edge (fixed seed). The logic sees clk 0.5 ns after the pin, as behind its clock tree. A fourth frame replaces the model by a pattern of +1 up to the middle of the window and −1 after it, so a window that is one clock early or late is off by two. The bench also checks that frame starts within eight clocks of the window's end, lasts exactly 12 clocks, comes once a test pulse, and that sdo is low outside it.
 
-The planted fault `tests/faults/capture_rising.patch` moves the capture of up and dn to the rising edge. The logic bench then reports 4 failures (sums −504, 10, 500 and 1 against −507, 0, 507 and 0).
+The planted fault `tests/faults/capture_rising.patch` moves the capture of up and dn to the rising edge. Run by hand on a patched copy, the logic bench then reported 4 failures (sums −504, 10, 500 and 1 against −507, 0, 507 and 0), and signoff's fault check catches it in CI.
 
 ## Flow
 
 `logic/flow/run.sh` runs the stock OpenROAD-flow-scripts flow for sky130hd with `config.mk` and `constraint.sdc`, then the kit's KLayout DRC. The flow repairs at both corners (ss_100C_1v60 and ff_n40C_1v95) with a 5% derate. up and dn have an input delay of 0.1 to 2 ns from the clk port, because the comparators are clocked at the pin rather than behind the logic's clock tree. test and rst_n keep a one-period bound and no hold check. `sta.tcl` then times the final database one corner a session, with parasitics extracted by OpenRCX (max rules at the slow corner, min at the fast one) and derates of 0.95 and 1.05.
+
+The figures below are those of the flow bench in the clean-clone CI run named in `doc/datasheet.md`.
 
 | Figure | Value |
 |---|---|
