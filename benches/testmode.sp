@@ -68,8 +68,8 @@ xdut vdd 0 inp inn tstp tstn test clk rst_n vcm vrefp vrefn vthp vthn ibias
 + c2_3 c2_2 c2_1 c2_0 c3_3 c3_2 c3_1 c3_0 up dn sdo frame ctdsm
 
 * TEST-MODE LOGIC
-* The top level does not hold the logic yet, so the bench joins logic/testmode.sv
-* in Icarus to the modulator's pins. The input bridges would add 1 ns by default,
+* The logic is a block of its own outside top/ctdsm.spice, so the bench joins
+* logic/testmode.sv in Icarus to the modulator's pins. The input bridges would add 1 ns by default,
 * so they take 10 ps and the logic sees the pins' timing.
 * d_cosim's delay stands for clock to output. At 10 ps it cut the analog step at
 * nearly every output, and a run at ss_cold reported a time reversal in the

@@ -74,6 +74,8 @@ The figures come from `signoff run signoff/ctdsm.toml`, run by CI (`.ci/run`, wi
 | pm_cm, common-mode loop | at least 50° | 80.2 | 81.4 | 74.4 | extracted |
 | psrr at 1 MHz, input-referred, worst of 20 mismatch samples | at least 40 dB | 74.7 | 60.5 | 72.9 | extracted |
 | startup, worse of a 5 µs and a 100 ns supply ramp | at most 1 µs | 0.44 | 0.67 | 0.36 | extracted |
+| output CM at the start-up operating point (project row) | 0.89 to 0.91 V | 0.9007 | 0.9008 | 0.9007 | extracted |
+| bank code of the trim search against the table (project row) | 0 codes apart | 6 / 6 | 2 / 2 | 12 / 12 | extracted |
 | resonator Q at the table code (project row) | at least 10 | 19.6 | 27.3 | 14.2 | extracted |
 | resonator Q, worst of 10 mismatch samples (project row) | at least 5 | 16.3 | 15.0 | 12.5 | extracted |
 | logic, failed checks of the self-checking bench | 0 | 0 | | | model and RTL |
