@@ -45,7 +45,7 @@ The loop-filter core (opamp, cmamp, lf_res, bank_c3 and bank_c2) is drawn in Mag
 
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -20 C, passives high) and ff_hot (ff, 1.89 V, 85 C, passives low). The agreement bench runs the model with its noise source off, so that the model and the transistors see the same input. The ugb row reads the unity crossing of the opamp's loaded gain vo/vg, and pm_diff is taken at the loop gain's own crossing, which lies lower. The 100 ns ramp sets the start-up time at every corner, and the 5 us ramp reads 0 us. The bank codes are 6, 2 and 12 at tt, ss_cold and ff_hot, and the trim search finds the same codes. The test mode, run on the transistors with the logic joined through d_cosim, is recorded in `doc/testmode.md`, and the model's sweeps over input level, bank code and opamp bandwidth in `doc/sweeps.md`.
 
-The stretch row for SNDR (66 dB) is missed at every corner, and the loaded UGB is below the plan's 300 MHz budget at tt and ff_hot, because the drawn banks load the opamp's outputs (`doc/failures.md`). signoff judges a row on the cells that a bench instantiates itself, and the benches instantiate the drawn core, so the locked ugb, pm_diff, pm_cm, psrr and startup rows name cells it cannot see. Project rows with the same figures and limits judge them on the core, and `signoff/pending` lists the locked rows with the reason.
+The stretch row for SNDR (66 dB) is missed at every corner, and the loaded UGB is below the plan's 300 MHz budget at tt and ff_hot, because the drawn banks load the opamp's outputs (`doc/failures.md`). signoff judges a row on the cells that a bench instantiates itself, so the locked ugb, pm_diff and pm_cm rows name `ctdsm_core_open` and the psrr and startup rows name `ctdsm_core`, the levels that the benches instantiate.
 
 `signoff run signoff/core.toml` (SIGNOFF PASS in the same CI run) holds the drawn core to DRC (the kit's KLayout deck and Magic's full rules) and LVS at both levels, and to one row of its own: supply rejection of `ctdsm_core` alone, with the DAC ends held at VCM through 300 Ohm, at least 40 dB in 20 mismatch samples at each corner (worst 71.1, 59.2 and 67.9 dB at tt, ss_cold and ff_hot in the same CI run). The corner crossings and the comparator offset are recorded in `doc/crossings.md`. At one crossing (slow, cold devices with low passives) the resonance lies past code 15, and at fast, hot devices with a 1.89 V supply the comparator made one wrong decision at 1 mV overdrive. `signoff/pending` lists both.
 

@@ -88,7 +88,7 @@ The figures come from `signoff run signoff/ctdsm.toml`, run by CI (`.ci/run`, wi
 
 The agreement bench runs the model with its noise source off, so that the model and the transistors see the same input. Two crossings must not be confused. The ugb row reads the unity crossing of the opamp's loaded gain vo/vg, which is what sets the resonator's Q. The loop gain of the resonator's differential loop crosses lower, because the feedthrough of C3 lifts vo/vg at high frequency, and pm_diff is taken there. Power is a row at tt only. The logic rows run once, the flow at the standard cells' own slow (ss, 100 °C, 1.60 V) and fast (ff, −40 °C, 1.95 V) corners. The logic is 221 cells (2106 µm²) after synthesis.
 
-The locked rows ugb, pm_diff, pm_cm, psrr and startup name the opamp or the cmamp, which signoff cannot see inside the drawn core that the benches instantiate. Project rows judge the same figures against the same limits on the core, and `signoff/pending` lists the locked rows with that reason. `signoff run signoff/core.toml` holds the drawn core to DRC (the kit's KLayout deck and Magic's full rules), LVS at both levels and supply rejection of the core alone (SIGNOFF PASS in the same run).
+The rows ugb, pm_diff, pm_cm, psrr and startup are judged on the drawn core, the level that each bench instantiates. `signoff run signoff/core.toml` holds the drawn core to DRC (the kit's KLayout deck and Magic's full rules), LVS at both levels and supply rejection of the core alone (SIGNOFF PASS in the same run).
 
 ## Test mode
 
