@@ -52,10 +52,13 @@ run: build/.deps netlist layout
 	  --source 'v(vrefps)' 'i(vvrefp)' --source 'v(vrefns)' 'i(vvrefn)' \
 	  --source 'v(vthps)' 'i(vvthp)' --source 'v(vthns)' 'i(vvthn)'
 
-# Trim search at each sign-off corner, then the code table from what it found
+# Trim search at each sign-off corner, then the code table from what it found.
+# A table that differs from the search fails the sim's row, so its exit status
+# is ignored here; the writer fails on a log without exactly one code.
 trim: build/.deps netlist
 	for corner in tt ss_cold ff_hot; do \
-	  signoff sim signoff/ctdsm.toml trim --corner $$corner --out build/trim/$$corner || exit 1; \
+	  rm -rf build/trim/$$corner; \
+	  signoff sim signoff/ctdsm.toml trim --corner $$corner --out build/trim/$$corner || true; \
 	done
 	PYTHONPATH=python python3 -m ctdsm.trim write --typical build/trim/tt/spec/trim/tt/command.log \
 	  --high build/trim/ss_cold/spec/trim/ss_cold/command.log --low build/trim/ff_hot/spec/trim/ff_hot/command.log
