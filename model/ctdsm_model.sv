@@ -1,6 +1,20 @@
 // Real-number model of the second-order continuous-time delta-sigma modulator.
 `timescale 1ps/1fs
 
+// One row of x <- phi x + gamma u, written out because Icarus runs a loop
+// over the states several times slower than the same sum spelled out.
+`define STEP_ROW(m, i) \
+  x[i] = m[i][0]*x_last[0] + m[i][1]*x_last[1] + m[i][2]*x_last[2] + m[i][3]*x_last[3] \
+       + m[i][4]*x_last[4] + m[i][5]*x_last[5] + m[i][6]*x_last[6] + m[i][7]*x_last[7] \
+       + m[i][8]*x_last[8] + m[i][9]*x_last[9] + m[i][10]*x_last[10] \
+       + m[i][11]*drive + m[i][12]*dac_average;
+`define COPY_STATE \
+  x_last[0] = x[0]; x_last[1] = x[1]; x_last[2] = x[2]; x_last[3] = x[3]; x_last[4] = x[4]; x_last[5] = x[5]; \
+  x_last[6] = x[6]; x_last[7] = x[7]; x_last[8] = x[8]; x_last[9] = x[9]; x_last[10] = x[10];
+`define STEP_ROWS(m) \
+  `STEP_ROW(m, 0) `STEP_ROW(m, 1) `STEP_ROW(m, 2) `STEP_ROW(m, 3) `STEP_ROW(m, 4) `STEP_ROW(m, 5) \
+  `STEP_ROW(m, 6) `STEP_ROW(m, 7) `STEP_ROW(m, 8) `STEP_ROW(m, 9) `STEP_ROW(m, 10)
+
 module ctdsm_model (
   input  logic clk,    // 64 MHz, rising edge decides
   input  logic test,   // 1 selects the test path (vtst) in the input mux
@@ -11,12 +25,16 @@ module ctdsm_model (
 );
 
   // PARAMETERS
-  localparam int NAMES = 22;
+  localparam int NAMES = 31;
+  localparam int STATES = 11;           // vg, vx, stage1, stage2, five midpoints, two switched bank parts
+  localparam int COLUMNS = STATES + 2;  // and the source and DAC inputs
   string name_list [0:NAMES-1];
   real   given [0:NAMES-1];
   bit    seen [0:NAMES-1];
 
   real ts, rin, rdac, r1, r2, r3, c3, cg, cgx, cvx, c2;
+  real cm_in, cm_dac, cm1, cm2, cm3;    // F, at the midpoint of each resistor
+  real c3s, r3s, c2s, r2s;              // switched parts of C3 and C2 and their switch resistance
   real a0, p1_hz, p2_hz, z_hz, noise_v2_hz;
   real vth, comp_offset, comp_delay, dac_volts, dac_start, dac_end;
 
@@ -45,7 +63,11 @@ module ctdsm_model (
   real out_stage1, out_stage2, out_vg;
 
   // STATE (s: seconds, V: volts)
-  real vg, vx, stage1, stage2;
+  // x holds vg, vx, stage1, stage2, the midpoints of Rin, Rdac, R1, R2 and R3,
+  // and the voltages across the switched parts of C3 and C2.
+  real x [0:STATES-1];
+  real x_last [0:STATES-1];
+  real vg, vx;
   real vo, vq;
   real source_last, source_now;         // V, at the ends of the step
   real noise_sample;                    // V, held over the step
@@ -58,12 +80,12 @@ module ctdsm_model (
   real last_edge_seen;                  // s
 
   // DISCRETE SYSTEM: x <- phi x + gamma_source u_source + gamma_dac u_dac
-  real network [0:3][0:5];              // [A B] of x' = A x + B u
-  real nominal [0:3][0:5];              // [phi gamma] for one nominal step
-  real late [0:3][0:5];                 // [phi gamma] for a step of another length
-  real exponential [0:5][0:5];
-  real term [0:5][0:5];
-  real product [0:5][0:5];
+  real network [0:STATES-1][0:COLUMNS-1];      // [A B] of x' = A x + B u
+  real nominal [0:STATES-1][0:COLUMNS-1];      // [phi gamma] for one nominal step
+  real late [0:STATES-1][0:COLUMNS-1];         // [phi gamma] for a step of another length
+  real exponential [0:COLUMNS-1][0:COLUMNS-1];
+  real term [0:COLUMNS-1][0:COLUMNS-1];
+  real product [0:COLUMNS-1][0:COLUMNS-1];
 
   // PARAMETER FILE
   function automatic int index_of(input string name);
@@ -96,7 +118,7 @@ module ctdsm_model (
     string line, name, text, extra;
 
     name_list = '{"ts", "rin", "rdac", "r1", "r2", "r3", "c3", "cg", "cgx", "cvx", "c2",
-                  "a0", "p1_hz", "p2_hz", "z_hz", "noise_v2_hz",
+                  "cm_in", "cm_dac", "cm1", "cm2", "cm3", "c3s", "r3s", "c2s", "r2s", "a0", "p1_hz", "p2_hz", "z_hz", "noise_v2_hz",
                   "vth", "comp_offset", "comp_delay", "dac_volts", "dac_start", "dac_end"};
     for (int i = 0; i < NAMES; i++) seen[i] = 0;
 
@@ -134,6 +156,15 @@ module ctdsm_model (
     cgx = value_of("cgx");
     cvx = value_of("cvx");
     c2 = value_of("c2");
+    cm_in = value_of("cm_in");
+    cm_dac = value_of("cm_dac");
+    cm1 = value_of("cm1");
+    cm2 = value_of("cm2");
+    cm3 = value_of("cm3");
+    c3s = value_of("c3s");
+    r3s = value_of("r3s");
+    c2s = value_of("c2s");
+    r2s = value_of("r2s");
     a0 = value_of("a0");
     p1_hz = value_of("p1_hz");
     p2_hz = value_of("p2_hz");
@@ -151,6 +182,10 @@ module ctdsm_model (
       $fatal(1, "ctdsm_model: %s: ts, rin, rdac, r1, r2 and r3 must be positive", path);
     if (!(c3 > 0 && cvx > 0 && cg >= 0 && cvx + cgx > 0 && cg + c3 + cgx > 0))
       $fatal(1, "ctdsm_model: %s: c3, cvx, cvx + cgx and cg + c3 + cgx must be positive and cg not negative", path);
+    if (!(cm_in >= 0 && cm_dac >= 0 && cm1 >= 0 && cm2 >= 0 && cm3 >= 0 && r3s > 0 && r2s > 0))
+      $fatal(1, "ctdsm_model: %s: the midpoint capacitances must not be negative, r3s and r2s must be positive", path);
+    if (!(c3s >= 0 && c3s <= c3 && c2s >= 0 && c2s <= c2 && cvx - c2s + cgx > 0 && cg + c3 - c3s + cgx > 0))
+      $fatal(1, "ctdsm_model: %s: c3s and c2s must lie between 0 and c3 and c2", path);
     if (!(a0 > 0 && p1_hz > 0 && p2_hz >= 0 && z_hz >= 0))
       $fatal(1, "ctdsm_model: %s: a0 and p1_hz must be positive, p2_hz and z_hz not negative", path);
     if (!(noise_v2_hz >= 0 && vth >= 0 && comp_delay >= 0))
@@ -176,37 +211,78 @@ module ctdsm_model (
   endtask
 
   // NETWORK EQUATIONS
-  task automatic slope(input real vg_, vx_, stage1_, stage2_, source, dac,
-                       output real vg_slope, vx_slope, stage1_slope, stage2_slope);
-    real vo_, vo_slope, current_g, current_x, partial;
-    real a11, a12, a21, a22, b1, b2, determinant;
+  // A resistor's distributed capacitance sits at its midpoint, between two
+  // halves. A midpoint without capacitance is no node: it takes the
+  // conductance-weighted mean of its ends, and its state stays at zero.
+  function automatic real midpoint(input real node, end_a, end_b, g_a, g_b, capacitance);
+    return (capacitance > 0) ? node : (end_a * g_a + end_b * g_b) / (g_a + g_b);
+  endfunction
+
+  function automatic real midpoint_slope(input real node, end_a, end_b, g_a, g_b, capacitance);
+    return (capacitance > 0) ? ((end_a - node) * g_a + (end_b - node) * g_b) / capacitance : 0.0;
+  endfunction
+
+  // Slope of probe, with the source and DAC at the given values, into rate
+  real probe [0:STATES-1];
+  real rate [0:STATES-1];
+  task automatic slope(input real source, dac);
+    real vg_, vx_, stage1_, stage2_, vo_, partial;
+    real g_in, g_half_in, g_half_dac, g_half1, g_half2, g_half3;
+    real m_in, m_dac, m1, m2, m3, i3_switched, i2_switched;
+    real current_g, current_x, a11, a12, a21, a22, b1, b2, determinant;
+
+    vg_ = probe[0];
+    vx_ = probe[1];
+    stage1_ = probe[2];
+    stage2_ = probe[3];
 
     // Opamp, vo = -A(s) vg
-    stage1_slope = wp1 * (-a0 * vg_ - stage1_);
-    stage2_slope = (p2_hz > 0) ? wp2 * (stage1_ - stage2_) : 0.0;
+    rate[2] = wp1 * (-a0 * vg_ - stage1_);
+    rate[3] = (p2_hz > 0) ? wp2 * (stage1_ - stage2_) : 0.0;
     vo_ = out_stage1 * stage1_ + out_stage2 * stage2_ + out_vg * vg_;
+    partial = out_stage1 * rate[2] + out_stage2 * rate[3];
 
-    // Nodes vg and vx, with vo' = partial + out_vg vg' and C2 to the opposite output (-vo)
-    //   cg vg' + c3 (vg' - vo') + cgx (vg' - vx') = current_g
-    //   cvx vx' + c2 vo' + cgx (vx' - vg') = current_x
-    current_g = (source - vg_) / (rsource + rin) + (dac - vg_) / rdac + (vx_ - vg_) / r1;
-    current_x = (vg_ - vx_) / r1 + (vo_ - vx_) / r2 - vx_ / r3;
-    partial = out_stage1 * stage1_slope + out_stage2 * stage2_slope;
-    a11 = cg + c3 + cgx - c3 * out_vg;
+    // Resistor midpoints
+    g_in = 1.0 / (rsource + rin / 2.0);
+    g_half_in = 2.0 / rin;
+    g_half_dac = 2.0 / rdac;
+    g_half1 = 2.0 / r1;
+    g_half2 = 2.0 / r2;
+    g_half3 = 2.0 / r3;
+    m_in = midpoint(probe[4], source, vg_, g_in, g_half_in, cm_in);
+    m_dac = midpoint(probe[5], dac, vg_, g_half_dac, g_half_dac, cm_dac);
+    m1 = midpoint(probe[6], vg_, vx_, g_half1, g_half1, cm1);
+    m2 = midpoint(probe[7], vx_, vo_, g_half2, g_half2, cm2);
+    m3 = midpoint(probe[8], vx_, 0.0, g_half3, g_half3, cm3);
+    rate[4] = midpoint_slope(m_in, source, vg_, g_in, g_half_in, cm_in);
+    rate[5] = midpoint_slope(m_dac, dac, vg_, g_half_dac, g_half_dac, cm_dac);
+    rate[6] = midpoint_slope(m1, vg_, vx_, g_half1, g_half1, cm1);
+    rate[7] = midpoint_slope(m2, vx_, vo_, g_half2, g_half2, cm2);
+    rate[8] = midpoint_slope(m3, vx_, 0.0, g_half3, g_half3, cm3);
+
+    // Switched bank parts, C3s from vg to vo and C2s from vx to -vo, each behind its switch
+    i3_switched = (c3s > 0) ? (vg_ - vo_ - probe[9]) / r3s : 0.0;
+    i2_switched = (c2s > 0) ? (vx_ + vo_ - probe[10]) / r2s : 0.0;
+    rate[9] = (c3s > 0) ? i3_switched / c3s : 0.0;
+    rate[10] = (c2s > 0) ? i2_switched / c2s : 0.0;
+
+    // Nodes vg and vx, with vo' = partial + out_vg vg' and the fixed C2 to the opposite output (-vo)
+    //   cg vg' + (c3 - c3s) (vg' - vo') + cgx (vg' - vx') = current_g
+    //   (cvx - c2s) vx' + (c2 - c2s) vo' + cgx (vx' - vg') = current_x
+    current_g = (m_in - vg_) * g_half_in + (m_dac - vg_) * g_half_dac + (m1 - vg_) * g_half1 - i3_switched;
+    current_x = (m1 - vx_) * g_half1 + (m2 - vx_) * g_half2 + (m3 - vx_) * g_half3 - i2_switched;
+    a11 = cg + (c3 - c3s) + cgx - (c3 - c3s) * out_vg;
     a12 = -cgx;
-    a21 = c2 * out_vg - cgx;
-    a22 = cvx + cgx;
-    b1 = current_g + c3 * partial;
-    b2 = current_x - c2 * partial;
+    a21 = (c2 - c2s) * out_vg - cgx;
+    a22 = cvx - c2s + cgx;
+    b1 = current_g + (c3 - c3s) * partial;
+    b2 = current_x - (c2 - c2s) * partial;
     determinant = a11 * a22 - a12 * a21;
-    vg_slope = (b1 * a22 - a12 * b2) / determinant;
-    vx_slope = (a11 * b2 - a21 * b1) / determinant;
-    vo_slope = partial + out_vg * vg_slope;
+    rate[0] = (b1 * a22 - a12 * b2) / determinant;
+    rate[1] = (a11 * b2 - a21 * b1) / determinant;
   endtask
 
   task automatic build_network();
-    real column [0:5];
-    real unit [0:5];
     wp1 = 2.0 * 3.141592653589793 * p1_hz;
     wp2 = 2.0 * 3.141592653589793 * p2_hz;
     wz  = 2.0 * 3.141592653589793 * z_hz;
@@ -223,11 +299,10 @@ module ctdsm_model (
     end
 
     // The equations are linear, so each column of [A B] is the slope for one unit state or input
-    for (int j = 0; j < 6; j++) begin
-      for (int i = 0; i < 6; i++) unit[i] = (i == j) ? 1.0 : 0.0;
-      slope(unit[0], unit[1], unit[2], unit[3], unit[4], unit[5],
-            column[0], column[1], column[2], column[3]);
-      for (int i = 0; i < 4; i++) network[i][j] = column[i];
+    for (int j = 0; j < COLUMNS; j++) begin
+      for (int i = 0; i < STATES; i++) probe[i] = (i == j) ? 1.0 : 0.0;
+      slope((j == STATES) ? 1.0 : 0.0, (j == STATES + 1) ? 1.0 : 0.0);
+      for (int i = 0; i < STATES; i++) network[i][j] = rate[i];
     end
   endtask
 
@@ -237,9 +312,9 @@ module ctdsm_model (
     int squarings;
 
     norm = 0.0;
-    for (int i = 0; i < 4; i++) begin
+    for (int i = 0; i < STATES; i++) begin
       row = 0.0;
-      for (int j = 0; j < 6; j++) row += (network[i][j] < 0 ? -network[i][j] : network[i][j]);
+      for (int j = 0; j < COLUMNS; j++) row += (network[i][j] < 0 ? -network[i][j] : network[i][j]);
       if (row > norm) norm = row;
     end
     norm *= length;
@@ -250,33 +325,33 @@ module ctdsm_model (
     end
     scale = length / (2.0 ** squarings);
 
-    for (int i = 0; i < 6; i++)
-      for (int j = 0; j < 6; j++) begin
+    for (int i = 0; i < COLUMNS; i++)
+      for (int j = 0; j < COLUMNS; j++) begin
         exponential[i][j] = (i == j) ? 1.0 : 0.0;
         term[i][j] = exponential[i][j];
       end
     for (int k = 1; k <= 18; k++) begin
-      for (int i = 0; i < 6; i++)
-        for (int j = 0; j < 6; j++) begin
+      for (int i = 0; i < COLUMNS; i++)
+        for (int j = 0; j < COLUMNS; j++) begin
           sum = 0.0;
-          for (int m = 0; m < 4; m++) sum += term[i][m] * network[m][j];
+          for (int m = 0; m < STATES; m++) sum += term[i][m] * network[m][j];
           product[i][j] = sum * scale / k;
         end
-      for (int i = 0; i < 6; i++)
-        for (int j = 0; j < 6; j++) begin
+      for (int i = 0; i < COLUMNS; i++)
+        for (int j = 0; j < COLUMNS; j++) begin
           term[i][j] = product[i][j];
           exponential[i][j] += term[i][j];
         end
     end
     repeat (squarings) begin
-      for (int i = 0; i < 6; i++)
-        for (int j = 0; j < 6; j++) begin
+      for (int i = 0; i < COLUMNS; i++)
+        for (int j = 0; j < COLUMNS; j++) begin
           sum = 0.0;
-          for (int m = 0; m < 6; m++) sum += exponential[i][m] * exponential[m][j];
+          for (int m = 0; m < COLUMNS; m++) sum += exponential[i][m] * exponential[m][j];
           product[i][j] = sum;
         end
-      for (int i = 0; i < 6; i++)
-        for (int j = 0; j < 6; j++) exponential[i][j] = product[i][j];
+      for (int i = 0; i < COLUMNS; i++)
+        for (int j = 0; j < COLUMNS; j++) exponential[i][j] = product[i][j];
     end
   endtask
 
@@ -305,7 +380,7 @@ module ctdsm_model (
   // The source and the DAC are taken as their means over the step, so the pulse
   // area is exact whatever the step.
   task take_step(input bit use_late, input real held);
-    real now, x0, x1, x2, x3, drive;
+    real now, drive;
     now = $realtime * 1.0e-12;
     step_held = held;
     source_now = source_voltage();
@@ -317,27 +392,15 @@ module ctdsm_model (
     dac_area += dac_average * held;
 
     drive = 0.5 * (source_last + source_now) + noise_sample;
-    x0 = vg; x1 = vx; x2 = stage1; x3 = stage2;
+    `COPY_STATE
     if (use_late) begin
-      vg     = late[0][0]*x0 + late[0][1]*x1 + late[0][2]*x2 + late[0][3]*x3
-             + late[0][4]*drive + late[0][5]*dac_average;
-      vx     = late[1][0]*x0 + late[1][1]*x1 + late[1][2]*x2 + late[1][3]*x3
-             + late[1][4]*drive + late[1][5]*dac_average;
-      stage1 = late[2][0]*x0 + late[2][1]*x1 + late[2][2]*x2 + late[2][3]*x3
-             + late[2][4]*drive + late[2][5]*dac_average;
-      stage2 = late[3][0]*x0 + late[3][1]*x1 + late[3][2]*x2 + late[3][3]*x3
-             + late[3][4]*drive + late[3][5]*dac_average;
+      `STEP_ROWS(late)
     end else begin
-      vg     = nominal[0][0]*x0 + nominal[0][1]*x1 + nominal[0][2]*x2 + nominal[0][3]*x3
-             + nominal[0][4]*drive + nominal[0][5]*dac_average;
-      vx     = nominal[1][0]*x0 + nominal[1][1]*x1 + nominal[1][2]*x2 + nominal[1][3]*x3
-             + nominal[1][4]*drive + nominal[1][5]*dac_average;
-      stage1 = nominal[2][0]*x0 + nominal[2][1]*x1 + nominal[2][2]*x2 + nominal[2][3]*x3
-             + nominal[2][4]*drive + nominal[2][5]*dac_average;
-      stage2 = nominal[3][0]*x0 + nominal[3][1]*x1 + nominal[3][2]*x2 + nominal[3][3]*x3
-             + nominal[3][4]*drive + nominal[3][5]*dac_average;
+      `STEP_ROWS(nominal)
     end
-    vo = out_stage1 * stage1 + out_stage2 * stage2 + out_vg * vg;
+    vg = x[0];
+    vx = x[1];
+    vo = out_stage1 * x[2] + out_stage2 * x[3] + out_vg * vg;
     vq = -vo;
 
     source_last = source_now;
@@ -368,7 +431,8 @@ module ctdsm_model (
     up = 1'b0;
     dn = 1'b0;
     ready = 0;
-    vg = 0.0; vx = 0.0; stage1 = 0.0; stage2 = 0.0; vo = 0.0; vq = 0.0;
+    for (int i = 0; i < STATES; i++) x[i] = 0.0;
+    vg = 0.0; vx = 0.0; vo = 0.0; vq = 0.0;
     code = 0; previous_code = 0;
     edge_time = -1.0; previous_edge = -1.0; last_edge_seen = -1.0;
     dac_area = 0.0; noise_sample = 0.0; dac_average = 0.0;
@@ -379,8 +443,8 @@ module ctdsm_model (
     step = ts / steps_per_clock;
     build_network();
     discretise(step);
-    for (int i = 0; i < 4; i++)
-      for (int j = 0; j < 6; j++) nominal[i][j] = exponential[i][j];
+    for (int i = 0; i < STATES; i++)
+      for (int j = 0; j < COLUMNS; j++) nominal[i][j] = exponential[i][j];
     ready = 1;
 
     // The grid restarts at every rising edge, so each edge is a step boundary
@@ -404,8 +468,8 @@ module ctdsm_model (
         take_step(0, step);
       end else begin
         discretise(delta);
-        for (int i = 0; i < 4; i++)
-          for (int j = 0; j < 6; j++) late[i][j] = exponential[i][j];
+        for (int i = 0; i < STATES; i++)
+          for (int j = 0; j < COLUMNS; j++) late[i][j] = exponential[i][j];
         take_step(1, delta);
       end
     end

@@ -212,6 +212,62 @@ def test_dac_pulse_area_start_and_end(generated):
         characterise.dac_pulses(table, resistance, {1: 1, 2: 1})
 
 
+# NETWORK UP TO THE CLOCK FREQUENCY
+
+WIDE = {**NETWORK, "c2": 3.2e-12, "cm_in": 45e-15, "cm_dac": 0.0, "cm1": 20e-15, "cm2": 110e-15, "cm3": 0.0,
+        "c3s": 0.27e-12, "r3s": 6.3e3, "c2s": 1.3e-12, "r2s": 770.0}
+WIDE_SWEEP = np.logspace(4, math.log10(64e6), 50)
+
+
+def wide_runs(values=WIDE):
+    return [characterise.network_response(values, WIDE_SWEEP, drive) for drive in ("vg", "vo", "vin")]
+
+
+def test_wide_network_without_its_extra_elements_is_the_lumped_one():
+    lumped = characterise.lumped(WIDE)
+    for ours, theirs in zip(characterise.network_response(lumped, FREQUENCY, "vo").values(),
+                            characterise.network_response({**NETWORK, "c2": 3.2e-12}, FREQUENCY, "vo").values()):
+        assert np.allclose(ours, theirs, rtol=1e-12, atol=0)
+    rows, right = characterise.network_equations(synthetic_runs({**NETWORK, "c2": 3.2e-12})[1])
+    x = np.array([1 / NETWORK["rin"], 1 / NETWORK["rdac"], 1 / NETWORK["r1"], 1 / NETWORK["r2"], 1 / NETWORK["r3"],
+                  NETWORK["c3"], NETWORK["cg"], NETWORK["cvx"], 3.2e-12, NETWORK["cgx"]])
+    assert np.max(np.abs(rows @ x - right)) < 1e-12 * np.max(np.abs(right))
+
+
+def test_switched_part_falls_away_above_its_corner():
+    # vg driven, vo and vin held: C3's current is s c3 vg below the corner and s (c3 - c3s) vg above it
+    values = {**WIDE, "cm_in": 0.0, "cm1": 0.0, "cm2": 0.0}
+    corner = 1 / (2 * math.pi * WIDE["r3s"] * WIDE["c3s"])
+    s = 2j * np.pi * np.array([corner / 1e3, corner * 1e3])
+    without = {**values, "c3": 0.0, "c3s": 0.0}
+    into_g = characterise.inflow(values, s, 0 * s, 1 + 0 * s, 0 * s, 0 * s)[0]
+    into_g_without = characterise.inflow(without, s, 0 * s, 1 + 0 * s, 0 * s, 0 * s)[0]
+    c3_seen = -(into_g - into_g_without) / s
+    assert c3_seen[0].real == pytest.approx(WIDE["c3"], rel=1e-3)
+    assert c3_seen[1].real == pytest.approx(WIDE["c3"] - WIDE["c3s"], rel=1e-3)
+
+
+def test_wide_fit_finds_the_network_back():
+    runs = wide_runs()
+    start, _ = characterise.fit_network([characterise.below(run, 1e6) for run in runs])
+    scales = characterise.run_scales(start, runs)
+    assert characterise.network_residual(characterise.lumped(start), runs, scales) > 0.05
+    fitted = characterise.fit_wide(characterise.lumped(start), runs, scales)
+    assert characterise.network_residual(fitted, runs, scales) < 1e-3
+    for name in ("rin", "r1", "r2", "r3", "c3", "c2", "cm_in", "c3s", "r3s"):
+        assert fitted[name] == pytest.approx(WIDE[name], rel=0.05), name
+
+
+def test_residual_bands_split_the_error_by_frequency():
+    runs = wide_runs()
+    start, _ = characterise.fit_network([characterise.below(run, 1e6) for run in runs])
+    scales = characterise.run_scales(start, runs)
+    bands = characterise.residual_bands(characterise.lumped(start), runs, scales)
+    values = list(bands.values())
+    assert values[0] < 0.01 < values[-1]
+    assert values == sorted(values)
+
+
 # MODEL RESPONSE
 
 def test_model_loop_gain_at_dc():

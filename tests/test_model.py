@@ -246,10 +246,57 @@ def test_sndr_of_the_discrete_time_loop():
 
 
 def test_run_command(plan, run_cli, tmp_path):
-    result = run_cli("model", "run", "--params", plan, "--clocks", 2048, "--no-noise", "--out", tmp_path)
+    result = run_cli("model", "run", "--params", plan, "--clocks", 4096, "--no-noise", "--out", tmp_path,
+                     "--workers", 3)
     assert result.returncode == 0, result.stderr
-    assert 58 < result.figures["sndr_db"] < 75
-    assert result.figures["signal_dbfs"] == pytest.approx(-3.0, abs=0.2)
+    tones = [result.figures[f"sndr_{tone}_db"] for tone in (150, 250, 350)]
+    assert result.figures["sndr_db"] == min(tones)
+    assert result.figures["sndr_mean_db"] == pytest.approx(np.mean(tones), abs=1e-3)
+    assert len(set(tones)) == 3
+    assert 55 < result.figures["sndr_db"] < 75
+    for tone in (150, 250, 350):
+        assert result.figures[f"signal_{tone}_dbfs"] == pytest.approx(-3.0, abs=0.2)
+
+
+def test_three_tones_lie_near_their_targets():
+    found = [model.coherent_frequency(model.ANALYSED_CLOCKS, TS, tone) for tone in model.TONES_HZ]
+    assert [round(frequency / 1e3) for frequency in found] == [145, 262, 348]
+    assert len(set(model.TONE_SEEDS)) == 3
+
+
+# NETWORK ABOVE THE BAND
+def test_switched_bank_part_behind_a_short_or_an_open_switch(plan, generated, tmp_path):
+    values = model.plan_values()
+    frequency = model.coherent_frequency(2048)
+    runs = {}
+    variants = {
+        "lumped": values,
+        "short": dict(values, c3s=0.4e-12, r3s=1e-3, c2s=1.5e-12, r2s=1e-3),
+        "open": dict(values, c3s=0.4e-12, r3s=1e12, c2s=1.5e-12, r2s=1e12),
+        "removed": dict(values, c3=values["c3"] - 0.4e-12, c2=values["c2"] - 1.5e-12, cvx=values["cvx"] - 1.5e-12),
+    }
+    for name, variant in variants.items():
+        path = generated / f"model_switch_{name}.txt"
+        model.write_params(path, variant, name)
+        runs[name] = model.run(path, tmp_path / name, 300, amplitude=0.3, frequency=frequency, noise=False,
+                               trace=True)[1]
+    traces = {name: model.read_trace(tmp_path / name)["vq"] for name in variants}
+    assert np.max(np.abs(traces["short"] - traces["lumped"])) < 1e-4
+    assert np.max(np.abs(traces["open"] - traces["removed"])) < 1e-4
+    assert np.max(np.abs(traces["open"] - traces["lumped"])) > 1e-2
+
+
+def test_midpoint_capacitance_delays_the_resistor(generated, tmp_path):
+    values = model.plan_values()
+    frequency = model.coherent_frequency(2048)
+    traces = {}
+    for name, capacitance in (("none", 0.0), ("tiny", 1e-21), ("large", 2e-12)):
+        path = generated / f"model_midpoint_{name}.txt"
+        model.write_params(path, dict(values, cm_in=capacitance, cm1=capacitance, cm2=capacitance), name)
+        model.run(path, tmp_path / name, 200, amplitude=0.3, frequency=frequency, noise=False, trace=True)
+        traces[name] = model.read_trace(tmp_path / name)["vq"]
+    assert np.max(np.abs(traces["tiny"] - traces["none"])) < 1e-6
+    assert np.max(np.abs(traces["large"] - traces["none"])) > 1e-3
 
 
 def test_run_command_fails_on_bad_params(generated, plan, run_cli, tmp_path):

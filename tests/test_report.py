@@ -36,9 +36,9 @@ def test_report_of_a_model_run(generated, run_cli):
     codes, _ = ideal.simulate(lambda tau: amplitude * np.sin(2 * np.pi * frequency * TS * tau), clocks)
     runs = generated / "report_model"
     shutil.rmtree(runs, ignore_errors=True)
-    (runs / "tt" / "run").mkdir(parents=True)
+    (runs / "tt" / "run" / "tone_250k").mkdir(parents=True)
     lines = [f"{(k + 0.5) * TS:.6e} {int(c > 0)} {int(c < 0)}" for k, c in enumerate(codes)]
-    (runs / "tt" / "run" / "codes.txt").write_text("\n".join(lines) + "\n")
+    (runs / "tt" / "run" / "tone_250k" / "codes.txt").write_text("\n".join(lines) + "\n")
 
     folder = generated / "report_run_model"
     shutil.rmtree(folder, ignore_errors=True)

@@ -13,14 +13,22 @@ from . import TS, cli, model, resonance, wrdata
 FULL_SCALE_POWER = 0.18  # 0.6 V peak sine
 BAND_HZ = 1e6
 
-# The lumped half circuit holds to about 0.1 % up to the band edge. Above that
-# the poly resistors behave as RC lines and the switched bank units fall away
-# behind their switches (from about 3 MHz at ss_cold), and a fit that reaches
-# 100 MHz bends the resistors and capacitors so far that the model's resonator
-# goes unstable, so the fit stops at the band edge and the rest of the sweep
-# is only reported.
-NETWORK_FIT_MAX_HZ = 1e6
+# The lumped half circuit holds to about 0.1 % up to the band edge. Above it
+# the poly resistors act as RC lines and the switched bank units fall away
+# behind their switches, so the fit up to the clock frequency adds a
+# capacitance at the midpoint of each resistor and a series resistance to the
+# switched part of each bank. Those elements enter the equations nonlinearly,
+# so the lumped fit in the band starts a Levenberg-Marquardt fit from a few
+# switch resistances, and the best end wins.
+LUMPED_FIT_MAX_HZ = 1e6
+NETWORK_FIT_MAX_HZ = 64e6
 NETWORK_RMS_LIMIT = 0.01
+NETWORK_BANDS_HZ = ((0, 1e6), (1e6, 8e6), (8e6, 32e6), (32e6, 64e6))
+SWITCH_STARTS_OHM = (1e3, 3e4, 1e6)
+LOG_FITTED = ("rin", "rdac", "r1", "r2", "r3", "r3s", "r2s")
+SIGNED_FITTED = ("cgx",)
+WIDE_ELEMENTS = ("rin", "rdac", "r1", "r2", "r3", "c3", "cg", "cgx", "cvx", "c2",
+                 "cm_in", "cm_dac", "cm1", "cm2", "cm3", "c3s", "r3s", "c2s", "r2s")
 
 # Near the resonance the current that vo drives into vg through C3 and through
 # the R1-R2-C2 network nearly cancels, so a KCL fit that is good to 0.1 % can
@@ -166,28 +174,166 @@ def fit_network(runs):
     return fitted, errors
 
 
-def network_residual(values, runs):
-    """Largest KCL error of the fitted network over every run and frequency,
-    relative to the largest current of the run at that frequency."""
+def tee(end_a, end_b, r_a, r_b, capacitance, s):
+    """Current into end_b through r_a and r_b in series with capacitance to ground at their joint."""
+    g_a, g_b = 1 / r_a, 1 / r_b
+    joint = (end_a * g_a + end_b * g_b) / (g_a + g_b + s * capacitance)
+    return (joint - end_b) * g_b
+
+
+def switched_excess(capacitance, resistance, s):
+    """Admittance of a switched capacitor behind its switch, less that of the capacitor alone."""
+    return s * capacitance / (1 + s * resistance * capacitance) - s * capacitance
+
+
+def inflow(values, s, vin, vg, vx, vo, rsource=0.0):
+    """Currents that the network drives into vg and into vx for the given node voltages.
+
+    c3 and c2 hold their switched parts c3s and c2s, and cvx holds the whole of
+    C2, so with no midpoint capacitance and no switched part this is the
+    lumped network of network_equations.
+    """
+    v = values
+    into_g = (tee(vin, vg, rsource + v["rin"] / 2, v["rin"] / 2, v["cm_in"], s)
+              + tee(0 * vg, vg, v["rdac"] / 2, v["rdac"] / 2, v["cm_dac"], s)
+              + tee(vx, vg, v["r1"] / 2, v["r1"] / 2, v["cm1"], s)
+              + (s * v["c3"] + switched_excess(v["c3s"], v["r3s"], s)) * (vo - vg)
+              - s * v["cg"] * vg + s * v["cgx"] * (vx - vg))
+    into_x = (tee(vg, vx, v["r1"] / 2, v["r1"] / 2, v["cm1"], s)
+              + tee(vo, vx, v["r2"] / 2, v["r2"] / 2, v["cm2"], s)
+              + tee(0 * vx, vx, v["r3"] / 2, v["r3"] / 2, v["cm3"], s)
+              - s * v["cvx"] * vx - s * v["c2"] * vo + switched_excess(v["c2s"], v["r2s"], s) * (-vo - vx)
+              + s * v["cgx"] * (vg - vx))
+    return into_g, into_x
+
+
+def lumped(values):
+    """values with no midpoint capacitance and no switched part."""
+    return {**values, "cm_in": 0.0, "cm_dac": 0.0, "cm1": 0.0, "cm2": 0.0, "cm3": 0.0,
+            "c3s": 0.0, "r3s": 1e3, "c2s": 0.0, "r2s": 1e3}
+
+
+def kcl_errors(values, runs, scales):
+    """KCL errors of every run at vg and at vx over frequency, each relative to
+    the run's scale at that frequency."""
+    errors = []
+    for run, scale in zip(runs, scales):
+        s = 2j * np.pi * np.asarray(run["frequency"])
+        into_g, into_x = inflow(values, s, *(np.asarray(run[name]) for name in ("vin", "vg", "vx", "vo")))
+        errors.append(np.stack([(np.asarray(run["ig"]) + into_g) / scale, into_x / scale]))
+    return errors
+
+
+def run_scales(values, runs):
+    """Largest current of the lumped network of each run at each frequency."""
+    pieces = [network_equations(run) for run in runs]
     x = np.array([1 / values["rin"], 1 / values["rdac"], 1 / values["r1"], 1 / values["r2"], 1 / values["r3"],
                   values["c3"], values["cg"], values["cvx"], values["c2"], values["cgx"]])
-    pieces = [network_equations(run) for run in runs]
-    rows = np.concatenate([piece[0] for piece in pieces])
-    right = np.concatenate([piece[1] for piece in pieces])
-    return float(np.max(np.abs(rows @ x - right) / _current_scale(pieces, x)))
+    scale = _current_scale(pieces, x)
+    scales, offset = [], 0
+    for run in runs:
+        count = len(run["frequency"])
+        scales.append(scale[offset:offset + count])
+        offset += 2 * count
+    return scales
+
+
+def network_residual(values, runs, scales=None):
+    """Largest KCL error of the network over every run and frequency,
+    relative to the largest current of the run at that frequency."""
+    scales = run_scales(values, runs) if scales is None else scales
+    return float(max(np.max(np.abs(error)) for error in kcl_errors(values, runs, scales)))
+
+
+def residual_bands(values, runs, scales, bands=NETWORK_BANDS_HZ):
+    """Largest relative KCL error in each frequency band (low, high]."""
+    found = {}
+    for low, high in bands:
+        largest = 0.0
+        for run, error in zip(runs, kcl_errors(values, runs, scales)):
+            inside = (run["frequency"] > low * 1.001) & (run["frequency"] <= high * 1.001)
+            if np.any(inside):
+                largest = max(largest, float(np.max(np.abs(error[:, inside]))))
+        found[(low, high)] = largest
+    return found
+
+
+def fit_wide(start, runs, scales, switch_starts=SWITCH_STARTS_OHM):
+    """Every element of the network with the resistors' midpoint capacitances and the
+    switched bank parts, from the lumped values in start, by Levenberg-Marquardt on
+    the relative KCL errors. Each pair of switch resistances in switch_starts starts
+    one fit, and the fit with the least squared error wins."""
+    lower = np.array([-np.inf if name in LOG_FITTED or name in SIGNED_FITTED else 0.0 for name in WIDE_ELEMENTS])
+
+    def unpack(parameters):
+        values = dict(start)
+        for name, parameter in zip(WIDE_ELEMENTS, parameters):
+            values[name] = float(np.exp(parameter)) if name in LOG_FITTED else parameter * 1e-15
+        return values
+
+    def pack(values):
+        return np.array([math.log(values[name]) if name in LOG_FITTED else values[name] / 1e-15
+                         for name in WIDE_ELEMENTS])
+
+    def error_of(parameters):
+        with np.errstate(all="ignore"):
+            errors = np.concatenate([error.ravel() for error in kcl_errors(unpack(parameters), runs, scales)])
+        return np.concatenate([errors.real, errors.imag])
+
+    best = None
+    for r3s in switch_starts:
+        for r2s in switch_starts:
+            trial = {**start, "cm_in": 10e-15, "cm_dac": 10e-15, "cm1": 10e-15, "cm2": 10e-15, "cm3": 10e-15,
+                     "c3s": 0.1 * start["c3"], "r3s": r3s, "c2s": 0.1 * start["c2"], "r2s": r2s}
+            parameters, cost = _levenberg_marquardt(error_of, pack(trial), lower)
+            if best is None or cost < best[1]:
+                best = (parameters, cost)
+    values = unpack(best[0])
+    for name in ("c3s", "c2s"):
+        limit = name[:2]
+        values[name] = min(values[name], values[limit])
+    return values
+
+
+def _levenberg_marquardt(error_of, parameters, lower, iterations=200):
+    error = error_of(parameters)
+    damping = 1e-3
+    for _ in range(iterations):
+        jacobian = np.empty((error.size, parameters.size))
+        for index in range(parameters.size):
+            step = np.zeros_like(parameters)
+            step[index] = 1e-6
+            jacobian[:, index] = (error_of(parameters + step) - error) / 1e-6
+        normal = jacobian.T @ jacobian
+        update = np.linalg.solve(normal + damping * np.diag(np.diag(normal)) + 1e-12 * np.eye(parameters.size),
+                                 -jacobian.T @ error)
+        trial_parameters = np.maximum(parameters + update, lower)
+        trial = error_of(trial_parameters)
+        if np.all(np.isfinite(trial)) and trial @ trial < error @ error:
+            moved = np.max(np.abs(trial_parameters - parameters))
+            parameters, error = trial_parameters, trial
+            damping = max(damping / 10, 1e-12)
+            if moved < 1e-9:
+                break
+        else:
+            damping *= 10
+            if damping > 1e12:
+                break
+    return parameters, float(error @ error)
 
 
 def network_response(values, frequency, drive):
     """Node voltages and the vg current of the half circuit for one drive
     ('vg', 'vo' or 'vin', the other two held at zero); the inverse of the fit."""
+    values = {**lumped({}), **values}
     s = 2j * np.pi * np.asarray(frequency)
-    g1, g2, g3 = (1 / values[name] for name in ("r1", "r2", "r3"))
     one = np.ones_like(s)
     vg, vo, vin = (one * (drive == name) for name in ("vg", "vo", "vin"))
-    gx = g1 + s * values["cgx"]
-    vx = (gx * vg + (g2 - s * values["c2"]) * vo) / (gx + g2 + g3 + s * values["cvx"])
-    ig = ((vg - vin) / values["rin"] + vg / values["rdac"] + gx * (vg - vx)
-          + s * values["c3"] * (vg - vo) + s * values["cg"] * vg)
+    # the current into vx is affine in vx
+    at_zero = inflow(values, s, vin, vg, 0 * one, vo)[1]
+    at_one = inflow(values, s, vin, vg, one, vo)[1]
+    vx = -at_zero / (at_one - at_zero)
+    ig = -inflow(values, s, vin, vg, vx, vo)[0]
     return {"frequency": np.asarray(frequency), "vin": vin, "vg": vg, "vx": vx, "vo": vo, "ig": ig}
 
 
@@ -264,30 +410,34 @@ def read_gain(path):
 
 def loop_response(values, frequency, rsource=100.0):
     """vq/vin of the model with the DAC held, from its half-circuit equations."""
+    values = {**lumped({}), **values}
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
     gain = gain_model(frequency, values["a0"], values["p1_hz"], values["p2_hz"], values["z_hz"])
-    g1, g2, g3 = (1 / values[name] for name in ("r1", "r2", "r3"))
-    gs = 1 / (rsource + values["rin"])
+    one = np.ones_like(s)
 
-    # vg and vx with vo = -A vg and a unit source
-    gx = g1 + s * values["cgx"]
-    m11 = s * (values["cg"] + values["c3"]) + s * values["c3"] * gain + gs + 1 / values["rdac"] + gx
-    m12 = -gx
-    m21 = -gx + (g2 - s * values["c2"]) * gain
-    m22 = s * values["cvx"] + gx + g2 + g3
-    vg = gs * m22 / (m11 * m22 - m12 * m21)
+    # Both currents are affine in vg and vx with vo = -A vg and a unit source
+    def currents(vg, vx):
+        return np.stack(inflow(values, s, one, vg * one, vx * one, -gain * vg, rsource))
+
+    constant = currents(0, 0)
+    column_g = currents(1, 0) - constant
+    column_x = currents(0, 1) - constant
+    determinant = column_g[0] * column_x[1] - column_x[0] * column_g[1]
+    vg = (-constant[0] * column_x[1] + column_x[0] * constant[1]) / determinant
     return gain * vg
 
 
 def calibrate_resonance(values, frequency, target):
-    """values with c3 scaled by a and c2 by a*b, so that the model's f0 and 1/Q
+    """values with c3 and c3s scaled by a and c2 and c2s by a*b, so that the model's f0 and 1/Q
     equal the target's. Newton's method on (log f0, 1/Q) over (log a, log b)."""
     def resonance_of(log_scales):
         a, b = np.exp(log_scales)
-        trial = {**values, "c3": a * values["c3"], "c2": a * b * values["c2"]}
+        trial = {**values, "c3": a * values["c3"], "c3s": a * values["c3s"],
+                 "c2": a * b * values["c2"], "c2s": a * b * values["c2s"]}
         found = resonance.fit_resonance(frequency, loop_response(trial, frequency), unstable=True)
         return np.array([math.log(found["f0"]), 1 / found["q"]]), trial
 
+    values = {**lumped({}), **values}
     wanted = np.array([math.log(target["f0"]), 1 / target["q"]])
     log_scales = np.zeros(2)
     for _ in range(20):
@@ -479,6 +629,10 @@ def dac_parameters(pulses):
 
 # RUNS
 
+def below(run, highest):
+    return {name: value[run["frequency"] <= highest * 1.001] for name, value in run.items()}
+
+
 def build_deck(root, body, header, netlist, includes, code=None):
     lines = (root / body).read_text().splitlines()
     deck = [lines[0], f".include {header}", f".include {netlist}"]
@@ -542,9 +696,18 @@ DAC_CODES = {1: -1, 2: 1, 3: -1, 4: 1, 6: -1}
 
 def characterise(folder):
     network_runs = [read_network(folder / name) for name in ("network_vg.txt", "network_vo.txt", "network_in.txt")]
-    in_band = [{name: value[run["frequency"] <= NETWORK_FIT_MAX_HZ * 1.001] for name, value in run.items()}
-               for run in network_runs]
-    network, network_error = fit_network(in_band)
+    in_band = [below(run, LUMPED_FIT_MAX_HZ) for run in network_runs]
+    start, lumped_error = fit_network(in_band)
+    wide_runs = [below(run, NETWORK_FIT_MAX_HZ) for run in network_runs]
+    if wide_runs[0]["frequency"][-1] < NETWORK_FIT_MAX_HZ / 1.3:
+        raise ValueError(f"the network runs end at {wide_runs[0]['frequency'][-1] / 1e6:.3g} MHz, "
+                         f"below the {NETWORK_FIT_MAX_HZ / 1e6:g} MHz of the fit")
+    scales = run_scales(start, wide_runs)
+    network = fit_wide(lumped(start), wide_runs, scales)
+    wide_errors = np.concatenate([np.abs(error).ravel() for error in kcl_errors(network, wide_runs, scales)])
+    network_error = {"rms": float(np.sqrt(np.mean(wide_errors**2))), "max": float(wide_errors.max())}
+    bands = residual_bands(network, wide_runs, scales)
+    lumped_wide = network_residual(lumped(start), wide_runs, scales)
     sweep_error = network_residual(network, network_runs)
 
     frequency, gain = read_gain(folder / "gain.txt")
@@ -584,6 +747,9 @@ def characterise(folder):
     figures = {
         "network_error_rms_pct": 100 * network_error["rms"],
         "network_error_max_pct": 100 * network_error["max"],
+        **{f"network_error_{high / 1e6:g}mhz_pct": 100 * value for (_, high), value in bands.items()},
+        "network_lumped_error_rms_1mhz_pct": 100 * lumped_error["rms"],
+        "network_lumped_error_max_pct": 100 * lumped_wide,
         "network_sweep_error_max_pct": 100 * sweep_error,
         "gain_error_rms_pct": 100 * gain_error["rms"],
         "gain_error_max_pct": 100 * gain_error["max"],
@@ -608,7 +774,7 @@ def characterise(folder):
             "c2_calibration_pct": 100 * (scales[0] * scales[1] - 1),
         })
     if network_error["rms"] > NETWORK_RMS_LIMIT:
-        raise ValueError(f"the lumped network leaves a {100 * network_error['rms']:.2f} % rms KCL error "
+        raise ValueError(f"the network leaves a {100 * network_error['rms']:.2f} % rms KCL error "
                          f"up to {NETWORK_FIT_MAX_HZ / 1e6:g} MHz")
     return values, figures
 

@@ -4,6 +4,7 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -15,7 +16,9 @@ SOURCES = [ROOT / "model" / "ctdsm_model.sv", ROOT / "model" / "model_tb.sv"]
 
 # PARAMETER FILE
 # Name, unit and the range that the model accepts. Resistors and capacitors are
-# those of one half, voltages are differential.
+# those of one half, voltages are differential. cm_in to cm3 sit at the
+# midpoints of Rin, Rdac, R1, R2 and R3. c3s and c2s are the switched parts of
+# C3 and C2 (included in c3 and c2), each behind its switch resistance r3s or r2s.
 PARAMETERS = {
     "ts": ("s", "positive"),
     "rin": ("Ohm", "positive"),
@@ -28,6 +31,15 @@ PARAMETERS = {
     "cgx": ("F", "any"),
     "cvx": ("F", "positive"),
     "c2": ("F", "any"),
+    "cm_in": ("F", "not negative"),
+    "cm_dac": ("F", "not negative"),
+    "cm1": ("F", "not negative"),
+    "cm2": ("F", "not negative"),
+    "cm3": ("F", "not negative"),
+    "c3s": ("F", "not negative"),
+    "r3s": ("Ohm", "positive"),
+    "c2s": ("F", "not negative"),
+    "r2s": ("Ohm", "positive"),
     "a0": ("V/V", "positive"),
     "p1_hz": ("Hz", "positive"),
     "p2_hz": ("Hz", "not negative"),
@@ -47,6 +59,8 @@ BAND = 1e6
 SETTLE_CLOCKS = 512
 ANALYSED_CLOCKS = 16384
 TONE_HZ = 250e3
+TONES_HZ = (150e3, 250e3, 350e3)  # the bench's three tones, each with its own noise seed
+TONE_SEEDS = (1, 2, 3)
 
 
 def _check_values(values, where):
@@ -62,6 +76,8 @@ def _check_values(values, where):
             raise ValueError(f"{where}: {name} = {value!r} is not a finite number")
         if (rule == "positive" and not value > 0) or (rule == "not negative" and value < 0):
             raise ValueError(f"{where}: {name} = {value:g} must be {rule}")
+    if not (values["c3s"] <= values["c3"] and values["c2s"] <= values["c2"]):
+        raise ValueError(f"{where}: c3s and c2s must not exceed c3 and c2")
     if not values["dac_start"] < values["dac_end"] <= 2 * values["ts"]:
         raise ValueError(f"{where}: the DAC pulse must satisfy dac_start < dac_end <= 2 ts")
 
@@ -114,6 +130,15 @@ def plan_values():
         "cgx": 0.0,
         "cvx": 0.07e-12 + 3.1e-12,
         "c2": 3.1e-12,
+        "cm_in": 0.0,
+        "cm_dac": 0.0,
+        "cm1": 0.0,
+        "cm2": 0.0,
+        "cm3": 0.0,
+        "c3s": 0.0,
+        "r3s": 1e3,
+        "c2s": 0.0,
+        "r2s": 1e3,
         "a0": 1000.0,
         "p1_hz": 300e3,
         "p2_hz": 1e9,
@@ -246,42 +271,72 @@ def read_trace(folder):
 
 
 # STANDARD RUN
-def coherent_frequency(clocks, ts=TS):
-    """Frequency of the prime number of cycles in clocks that lies nearest TONE_HZ (the higher on a tie)."""
-    target = TONE_HZ * clocks * ts
+def coherent_frequency(clocks, ts=TS, tone_hz=TONE_HZ):
+    """Frequency of the prime number of cycles in clocks that lies nearest tone_hz (the higher on a tie)."""
+    target = tone_hz * clocks * ts
     candidates = [n for n in range(2, int(2 * target) + 3) if all(n % k for k in range(2, int(n**0.5) + 1))]
     cycles = min(candidates, key=lambda n: (abs(n - target), -n))
     return cycles / (clocks * ts)
 
 
-def standard_run(params_path, folder, clocks=ANALYSED_CLOCKS, level_dbfs=-3.0, seed=1, noise=True, steps=None):
+def standard_run(params_path, folder, clocks=ANALYSED_CLOCKS, level_dbfs=-3.0, seed=1, noise=True, steps=None,
+                 tone_hz=TONE_HZ):
     """Codes of the standard run: SETTLE_CLOCKS, then clocks analysed, of a coherent sine from t = 0."""
     ts = read_params(params_path)["ts"]
     amplitude = FULL_SCALE * 10 ** (level_dbfs / 20)
-    frequency = coherent_frequency(clocks, ts)
+    frequency = coherent_frequency(clocks, ts, tone_hz)
     _, codes = run(params_path, folder, SETTLE_CLOCKS + clocks, amplitude=amplitude, frequency=frequency,
                    seed=seed, noise=noise, steps=steps)
     return codes
 
 
-def sndr(codes, ts=TS):
+def sndr(codes, ts=TS, tone_hz=TONE_HZ):
     """SNDR of the codes of a standard run, over the band, with the settling clocks dropped."""
     analysed = np.asarray(codes)[SETTLE_CLOCKS:]
     if len(analysed) < 1024:
         raise ValueError(f"only {len(analysed)} codes after the {SETTLE_CLOCKS} settling clocks")
-    return spectrum.sndr(analysed, 1 / ts, BAND, coherent_frequency(len(analysed), ts))
+    return spectrum.sndr(analysed, 1 / ts, BAND, coherent_frequency(len(analysed), ts, tone_hz))
+
+
+def tone_folder(folder, tone_hz):
+    return Path(folder) / f"tone_{tone_hz / 1e3:.0f}k"
+
+
+def three_tones(params_path, folder, clocks=ANALYSED_CLOCKS, level_dbfs=-3.0, noise=True, workers=1):
+    """SNDR of the standard run at each of TONES_HZ with its own seed, and the lowest and the mean.
+
+    Each tone runs in a folder of its own under folder, with at most workers
+    runs of one thread each at a time.
+    """
+    ts = read_params(params_path)["ts"]
+
+    def one(tone_hz, seed):
+        codes = standard_run(params_path, tone_folder(folder, tone_hz), clocks, level_dbfs, seed, noise,
+                             tone_hz=tone_hz)
+        return sndr(codes, ts, tone_hz)
+
+    with ThreadPoolExecutor(max_workers=max(1, int(workers))) as pool:
+        jobs = [pool.submit(one, tone, seed) for tone, seed in zip(TONES_HZ, TONE_SEEDS)]
+        found = [job.result() for job in jobs]
+    figures = {"sndr_db": min(result["sndr_db"] for result in found),
+               "sndr_mean_db": float(np.mean([result["sndr_db"] for result in found]))}
+    for tone, result in zip(TONES_HZ, found):
+        figures[f"sndr_{tone / 1e3:.0f}_db"] = result["sndr_db"]
+    for tone, result in zip(TONES_HZ, found):
+        figures[f"signal_{tone / 1e3:.0f}_dbfs"] = result["signal_dbfs"]
+    return figures
 
 
 # COMMAND LINE
 def parser():
     p = argparse.ArgumentParser(prog="python -m ctdsm.model", description="Real-number model of the modulator.")
     commands = p.add_subparsers(dest="command", required=True)
-    run_command = commands.add_parser("run", help="SNDR of a coherent sine, after settling clocks")
+    run_command = commands.add_parser("run", help="lowest SNDR of three coherent sines, after settling clocks")
     run_command.add_argument("--params", required=True, help="parameter file")
     run_command.add_argument("--clocks", type=int, default=ANALYSED_CLOCKS, help="clocks analysed")
     run_command.add_argument("--level-dbfs", type=float, default=-3.0)
-    run_command.add_argument("--seed", type=int, default=1)
     run_command.add_argument("--no-noise", action="store_true")
+    run_command.add_argument("--workers", type=int, default=1, help="tones run at once, one thread each")
     run_command.add_argument("--out", default="build/model/run", help="folder for the compiled model and codes")
     plan = commands.add_parser("plan-params", help="write a parameter file of the plan's values")
     plan.add_argument("file")
@@ -295,10 +350,7 @@ def main(argv=None):
         return
     if args.clocks < 1024:
         raise ValueError(f"--clocks {args.clocks} is below 1024")
-    codes = standard_run(args.params, args.out, args.clocks, args.level_dbfs, args.seed, not args.no_noise)
-    ts = read_params(args.params)["ts"]
-    result = sndr(codes, ts)
-    cli.emit({"sndr_db": result["sndr_db"], "signal_dbfs": result["signal_dbfs"]})
+    cli.emit(three_tones(args.params, args.out, args.clocks, args.level_dbfs, not args.no_noise, args.workers))
 
 
 if __name__ == "__main__":

@@ -222,13 +222,14 @@ def first_existing(paths):
 def spectrum_plot(args):
     candidates = [Path(args.scratch) / "tt" / "signoff" / "spec" / "model" / "tt",
                   Path(args.scratch) / "model_tt" / "spec" / "model" / "tt"]
-    found = None if args.fresh else first_existing(folder / "run" / "codes.txt" for folder in candidates)
+    found = None if args.fresh else first_existing(model.tone_folder(folder / "run", model.TONE_HZ) / "codes.txt"
+                                                      for folder in candidates)
     if found is None:
         folder = simulate(args.config, "model", "tt", Path(args.scratch) / "model_tt")
-        found = folder / "run" / "codes.txt"
+        found = model.tone_folder(folder / "run", model.TONE_HZ) / "codes.txt"
         if not found.is_file():
             raise ValueError(f"the model bench at tt left no {found}; see {folder / 'command.log'}")
-    folder = found.parent.parent
+    folder = found.parent.parent.parent
     values = model.read_params(folder / "model.params")
     clocks = model.SETTLE_CLOCKS + model.ANALYSED_CLOCKS
     _, codes = model.read_codes(found, clocks)
@@ -248,7 +249,7 @@ def _logged_sndr(path):
         return None
     for line in Path(path).read_text(errors="replace").splitlines():
         name, equals, value = line.partition(" = ")
-        if equals and name.strip() == "sndr_db":
+        if equals and name.strip() == f"sndr_{model.TONE_HZ / 1e3:.0f}_db":
             return float(value)
     return None
 

@@ -32,7 +32,7 @@ def report(data, png, function_args):
 
 
 def find_model_run(folder):
-    found = sorted(Path(folder).rglob("run/codes.txt"))
+    found = sorted(Path(folder).rglob(f"run/{model.tone_folder('', model.TONE_HZ)}/codes.txt"))
     if len(found) != 1:
         raise ValueError(f"{len(found)} model runs under {folder}, one expected")
     return found[0]

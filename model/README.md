@@ -1,6 +1,6 @@
 # Real-number model
 
-`ctdsm_model.sv` models the modulator with real numbers for Icarus Verilog (`iverilog -g2012`). It solves the half-circuit of the resonator around an opamp with a measured gain A(s), decides up and dn at each rising clock edge from vq with the comparator's offset, and feeds back the DAC pulse with its measured start, end and level. Input-referred white noise is added to the source voltage. `model_tb.sv` runs it on a DC level followed by a sine and writes the codes.
+`ctdsm_model.sv` models the modulator with real numbers for Icarus Verilog (`iverilog -g2012`). It solves the half-circuit of the resonator around an opamp with a measured gain A(s), with each resistor's distributed capacitance at its midpoint and the switched part of each bank behind its switch resistance, decides up and dn at each rising clock edge from vq with the comparator's offset, and feeds back the DAC pulse with its measured start, end and level. Input-referred white noise is added to the source voltage. `model_tb.sv` runs it on a DC level followed by a sine and writes the codes.
 
 ## Ports
 
@@ -30,11 +30,20 @@ The parameter file holds one `name value` pair a line in SI units, with `#` comm
 
 ## Notes
 
+- The network has eleven states: vg, vx, the opamp's two, the midpoints of Rin, Rdac, R1, R2 and R3, and the voltages across the switched parts of C3 and C2. A midpoint with no capacitance is no node, and a bank with c3s or c2s at zero is the lumped capacitor, so a parameter file of the lumped network gives exactly the codes of the lumped model.
 - The network is discretised exactly for inputs held over a step, so the model is stable for any opamp, and a 2 GHz loaded opamp costs no more time than a slow one. The grid restarts at every rising edge, and vq is decided exactly on the edge.
 - The DAC voltage of a step is its mean over the step, so the pulse area is exact whatever the step and wherever the pulse starts.
 - The noise is one Gaussian sample a step with variance noise_v2_hz/(2 step), which gives the one-sided density noise_v2_hz.
 - The model waits for its first rising edge and stays at rest until then. A rising edge that comes sooner than ts after the previous one ends the run, and a late edge is reached with one step of its own length.
 - A testbench reads `dut.ready` before it uses `dut.ts`, as `model_tb.sv` does for its clock.
-- A 16384-clock run takes about half a minute on one core.
+- The step update is written out row by row, because Icarus runs the same sum as a loop several times slower. A 16384-clock run takes about 15 s on one core.
 
-`python -m ctdsm.model run --params FILE` compiles both files, runs 512 settling clocks and 16384 clocks of a -3 dBFS coherent sine (67 cycles, 262 kHz), and prints the Hann-windowed SNDR in the 1 MHz band.
+`python -m ctdsm.model run --params FILE` compiles both files and runs three tones, each as 512 settling clocks and 16384 clocks of a -3 dBFS coherent sine with a noise seed of its own. It prints the Hann-windowed SNDR in the 1 MHz band of each tone and their mean, and `sndr_db` is the lowest of the three.
+
+| Tone | Cycles in 16384 clocks | Frequency | Seed | Figure |
+|---|---|---|---|---|
+| near 150 kHz | 37 | 144.5 kHz | 1 | `sndr_150_db` |
+| near 250 kHz | 67 | 261.7 kHz | 2 | `sndr_250_db` |
+| near 350 kHz | 89 | 347.7 kHz | 3 | `sndr_350_db` |
+
+`--workers N` runs up to N tones at once, each on one thread.
