@@ -2,7 +2,7 @@ CELLS := inmux lf_res bank_c2 bank_c3 opamp cmamp comparator dac
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlist layout test run trim crossings plot clean testmode sweeps plots
+.PHONY: all netlist layout test run trim crossings plot clean testmode sweeps plots long
 
 all: netlist layout
 
@@ -70,9 +70,14 @@ testmode: build/.deps netlist
 	iverilog -g2012 -o build/testmode/testmode.vvp logic/testmode.sv
 	PYTHONPATH=python python3 -m ctdsm.testmode run --workers $(or $(WORKERS),9) --out doc/testmode.md
 
-# Model sweeps over level, bank code and opamp bandwidth at each sign-off corner, outside CI
-sweeps: build/.deps netlist
+# Model sweeps over level, bank code, opamp bandwidth and the resistor set at each sign-off corner, outside CI
+sweeps: build/.deps netlist layout
 	PYTHONPATH=python python3 -m ctdsm.sweeps --out doc/sweeps.md
+
+# Four 4096-clock transistor records at tt and ss_cold against the model, outside CI.
+# A record takes 25 to 50 minutes on one thread, so WORKERS records run at once.
+long: build/.deps netlist layout
+	PYTHONPATH=python python3 -m ctdsm.long --workers $(or $(WORKERS),4) --out doc/long.md
 
 # Datasheet curves from the model and loop benches at tt, and the sweeps' record if there is one
 plots: build/.deps netlist

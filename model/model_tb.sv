@@ -11,7 +11,7 @@ module model_tb;
   real  vtst = 0.0;
   logic up, dn;
 
-  real dc, amplitude, frequency, t0;
+  real dc, amplitude, frequency, phase, t0;
   int  clocks;
   string codes_path, trace_path;
   int  codes_file, trace_file;
@@ -31,7 +31,7 @@ module model_tb;
 
   function automatic real stimulus(input real seconds);
     if (seconds < t0) return dc;
-    return amplitude * $sin(2.0 * 3.141592653589793 * frequency * (seconds - t0));
+    return amplitude * $sin(2.0 * 3.141592653589793 * frequency * (seconds - t0) + phase);
   endfunction
 
   // SETTINGS
@@ -39,6 +39,7 @@ module model_tb;
     dc = read_real("dc", 0.0);
     amplitude = read_real("amplitude", 0.0);
     frequency = read_real("frequency", 0.0);
+    phase = read_real("phase", 0.0);
     t0 = read_real("t0", 0.0);
     clocks = 16384;
     void'($value$plusargs("clocks=%d", clocks));

@@ -156,3 +156,36 @@ def test_point_sndr_of_ideal_loop_and_silent_codes():
     assert found["sndr_db"] > 55
     with pytest.raises(ValueError, match="every code is 0"):
         sweeps.point_sndr(np.zeros(model.SETTLE_CLOCKS + clocks, dtype=int), TS)
+
+
+# RESISTOR SET
+def test_resize_gives_the_plan_coefficients_against_the_drawn_capacitors():
+    from ctdsm import ideal
+    drawn = dict(model.plan_values(), cvx=3.97e-12, c2=3.2e-12, c3=0.817e-12, cm1=20e-15)
+    assert model.loop_filter(drawn)["a0_ts2"] < 1.1
+    resized = sweeps.resize(drawn)
+    coefficients = model.loop_filter(resized)
+    assert coefficients["a1_ts"] == pytest.approx(ideal.A1, rel=1e-9)
+    assert coefficients["a0_ts2"] == pytest.approx(ideal.A0, rel=1e-9)
+    assert coefficients["w0_ts"] == pytest.approx(ideal.W0, rel=1e-9)
+    assert abs(coefficients["q"]) > 1e6
+    assert resized["rin"] == resized["rdac"]
+    for name in ("c3", "cvx", "c2"):
+        assert resized[name] == drawn[name]
+    assert resized["cm1"] == pytest.approx(20e-15 * resized["r1"] / drawn["r1"])
+    # more g1 than the cancellation needs damps the resonator, less undamps it
+    assert model.loop_filter(sweeps.resize(drawn, cancellation=1.03))["q"] < 0
+    assert model.loop_filter(sweeps.resize(drawn, cancellation=0.97))["q"] > 0
+    with pytest.raises(ValueError, match="no room for R3"):
+        sweeps.resize(drawn, a0_ts2=0.05)
+
+
+def test_carry_scales_another_corner_as_the_typical_one():
+    typical = dict(model.plan_values(), cm2=100e-15)
+    resized = dict(typical, r2=typical["r2"] * 1.1, cm2=110e-15, r3=typical["r3"] * 0.9)
+    slow = dict(typical, r2=typical["r2"] * 1.2, r3=typical["r3"] * 1.2, cm2=90e-15)
+    carried = sweeps.carry(slow, typical, resized)
+    assert carried["r2"] == pytest.approx(typical["r2"] * 1.32)
+    assert carried["r3"] == pytest.approx(typical["r3"] * 1.08)
+    assert carried["cm2"] == pytest.approx(99e-15)
+    assert carried["r1"] == slow["r1"]

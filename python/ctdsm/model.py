@@ -215,10 +215,10 @@ def read_codes(path, clocks):
 
 
 def run(params_path, folder, clocks, dc=0.0, amplitude=0.0, frequency=0.0, t0=0.0, seed=1, noise=True,
-        rsource=100.0, steps=None, trace=False):
+        rsource=100.0, steps=None, trace=False, phase=0.0):
     """Compile and run the model testbench, returning edge times (s) and codes.
 
-    The stimulus is dc before t0 and amplitude*sin(2 pi frequency (t - t0)) from t0
+    The stimulus is dc before t0 and amplitude*sin(2 pi frequency (t - t0) + phase) from t0
     on, so a DC run needs t0 beyond its last clock. The first rising edge is at
     ts/2. With trace set, every model step is also written to trace.txt in folder.
     """
@@ -233,6 +233,7 @@ def run(params_path, folder, clocks, dc=0.0, amplitude=0.0, frequency=0.0, t0=0.
         f"+dc={dc!r}",
         f"+amplitude={amplitude!r}",
         f"+frequency={frequency!r}",
+        f"+phase={phase!r}",
         f"+t0={t0!r}",
         f"+seed={int(seed)}",
         f"+noise={1 if noise else 0}",

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cli, model, plots, trim
+from . import cli, ideal, model, plots, trim
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 LEVELS_DBFS = [-60, -54, -48, -42, -36, -30, -24, -18, -12, -6, -3, 0]
@@ -74,6 +74,108 @@ def scale_to_unity(values, target_hz):
     for name in ("p1_hz", "p2_hz", "z_hz"):
         scaled[name] = values[name] * factor
     return scaled, factor
+
+
+# LOOP COEFFICIENTS
+# Points of the coefficient sweep: a0 Ts^2 and the share of the cancellation,
+# where 1 is exact cancellation with an ideal opamp (c2/c3 = 1 + R1/R2 + R1/R3).
+A0_TS2 = [1.10, ideal.A0, 1.36]
+CANCELLATION = [0.97, 1.0, 1.03]
+RESIZED = ("rin", "rdac", "r1", "r2", "r3")
+MIDPOINTS = {"rin": "cm_in", "rdac": "cm_dac", "r1": "cm1", "r2": "cm2", "r3": "cm3"}
+
+
+def resize(values, a0_ts2=ideal.A0, w0_ts=ideal.W0, a1_ts=ideal.A1, cancellation=1.0):
+    """values with Rin = Rdac, R1, R2 and R3 chosen for the loop coefficients against
+    the characterised c3, cvx and c2, which stay as drawn.
+
+    With an ideal opamp a1 = dac_volts/(2 vth rdac c3), a0 = a1 G/cvx with G the
+    conductance at vx, w0^2 = g1 g2/(c3 cvx), and the first-order term cancels
+    when g1 = G c3/c2; cancellation scales that g1. Each midpoint capacitance
+    scales with its resistor, which is drawn longer or shorter at the same width.
+    """
+    ts, c3, cvx, c2 = values["ts"], values["c3"], values["cvx"], values["c2"]
+    a1, a0, w0 = a1_ts / ts, a0_ts2 / ts**2, w0_ts / ts
+    rdac = values["dac_volts"] / (2 * values["vth"] * c3 * a1)
+    conductance = a0 * cvx / a1
+    g1 = cancellation * conductance * c3 / c2
+    g2 = w0**2 * c3 * cvx / g1
+    g3 = conductance - g1 - g2
+    if g3 <= 0:
+        raise ValueError(f"a0 Ts^2 = {a0_ts2:g} and w0 Ts = {w0_ts:g} leave no room for R3 with cvx = {cvx:.3g} F")
+    resized = dict(values, rin=rdac, rdac=rdac, r1=1 / g1, r2=1 / g2, r3=1 / g3)
+    for name in RESIZED:
+        resized[MIDPOINTS[name]] = values[MIDPOINTS[name]] * resized[name] / values[name]
+    return resized
+
+
+def carry(values, typical, resized_typical):
+    """values of another corner with each resistor and its midpoint scaled as the tt design was."""
+    carried = dict(values)
+    for name in RESIZED:
+        ratio = resized_typical[name] / typical[name]
+        carried[name] = values[name] * ratio
+        carried[MIDPOINTS[name]] = values[MIDPOINTS[name]] * ratio
+    return carried
+
+
+def tones_point(slots, params, folder):
+    try:
+        with slots.hold(1):
+            found = model.three_tones(params, folder)
+        return {name: float(value) for name, value in found.items()}
+    except Exception as error:  # a failed point is recorded, never dropped
+        return {"error": f"{type(error).__name__}: {error}"}
+
+
+def coefficient_sweep(args, slots, pool, bases):
+    """Three-tone SNDR of the drawn resistors and of each resized set at tt, and of the drawn and
+    the best set at every other corner."""
+    typical = model.read_params(bases["tt"]["params"])
+    points = [{"name": "drawn", "values": typical}]
+    for a0_ts2 in A0_TS2:
+        for share in CANCELLATION:
+            try:
+                values = resize(typical, a0_ts2=a0_ts2, cancellation=share)
+                points.append({"name": f"a0 {a0_ts2:.3f}, cancellation {share:.2f}", "a0_ts2": a0_ts2,
+                               "cancellation": share, "values": values})
+            except ValueError as error:
+                points.append({"name": f"a0 {a0_ts2:.3f}, cancellation {share:.2f}", "error": str(error)})
+
+    def submit(point, corner, values, index):
+        folder = Path(args.scratch) / "coefficients" / corner / f"point_{index}"
+        folder.mkdir(parents=True, exist_ok=True)
+        params = folder / "model.params"
+        model.write_params(params, values, f"{corner}: {point['name']}")
+        return pool.submit(tones_point, slots, params, folder / "run")
+
+    jobs = [submit(point, "tt", point["values"], index) if "values" in point else None
+            for index, point in enumerate(points)]
+    rows = []
+    for point, job in zip(points, jobs):
+        row = {key: value for key, value in point.items() if key != "values"}
+        if "values" in point:
+            row.update({name: point["values"][name] for name in RESIZED})
+            row["coefficients"] = model.loop_filter(point["values"])
+            row["tt"] = job.result()
+        rows.append(row)
+
+    ranked = [row for row in rows[1:] if "sndr_db" in row.get("tt", {})]
+    if not ranked:
+        return {"points": rows}
+    best = max(ranked, key=lambda row: row["tt"]["sndr_db"])
+    best_values = points[rows.index(best)]["values"]
+    others = {}
+    for corner, base in bases.items():
+        if corner == "tt":
+            continue
+        values = model.read_params(base["params"])
+        others[corner] = {"drawn": submit(points[0], corner, values, 0),
+                          "best": submit(best, corner, carry(values, typical, best_values), rows.index(best))}
+    for corner, jobs_at in others.items():
+        rows[0][corner] = jobs_at["drawn"].result()
+        best[corner] = jobs_at["best"].result()
+    return {"points": rows, "best": rows.index(best)}
 
 
 # RUNS
@@ -362,6 +464,9 @@ def write_doc(path, record):
             cells.append(form.format(value) if value is not None else "none")
         text.append(f"| {label} | " + " | ".join(cells) + " |")
 
+    if "coefficients" in record:
+        text += [""] + coefficient_section(record["coefficients"], record)
+
     failures = []
     for corner in CORNERS:
         if "error" in corners[corner]["run"]:
@@ -375,6 +480,84 @@ def write_doc(path, record):
     Path(path).write_text("\n".join(text) + "\n")
 
 
+COEFFICIENT_HEADING = "## SNDR against the resistor set"
+
+
+def coefficient_section(sweep, record):
+    """Lines of the coefficient sweep's section, from its heading on."""
+    rows = sweep["points"]
+    commit = f"commit {record['commit']}" + (" with uncommitted changes" if record["dirty"] else "")
+    text = [
+        COEFFICIENT_HEADING,
+        "",
+        f"Written by `{sweep['command']}` on {record['date']} from {commit}. "
+        "R1, R2, R3 and Rin = Rdac are resized against the tt characterisation, whose C3 (the bank at its table "
+        "code), cvx and C2 stay as drawn, so that a1, a0 and w0 take the given values with an ideal opamp and the "
+        "first-order term cancels to the given share (1 is exact cancellation with an ideal opamp). The model "
+        "keeps the characterised A(s), the network above the band and the noise, and each resistor's midpoint "
+        "capacitance scales with its length. Each point is the model bench's three tones (near 150, 250 and "
+        "350 kHz at -3 dBFS, 16384 clocks, noise seeds 1, 2 and 3), given as the lowest and the mean in dB. "
+        "At ss_cold and ff_hot the drawn set and the best tt set run with each resistor scaled by the same "
+        "ratio as at tt.",
+        "",
+        "| Point | Rin = Rdac (kOhm) | R1 (kOhm) | R2 (kOhm) | R3 (kOhm) | a0 Ts^2 | w0 Ts | Q (ideal opamp) | "
+        "tt lowest | tt mean | ss_cold lowest | ff_hot lowest |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for index, row in enumerate(rows):
+        if "rin" not in row:
+            text.append(f"| {row['name']} | failed | | | | | | | | | | |")
+            continue
+        coefficients = row["coefficients"]
+        cells = [row["name"] + (" (best)" if sweep.get("best") == index else ""),
+                 f"{row['rin'] / 1e3:.2f}", f"{row['r1'] / 1e3:.2f}", f"{row['r2'] / 1e3:.1f}",
+                 f"{row['r3'] / 1e3:.2f}", f"{coefficients['a0_ts2']:.3f}", f"{coefficients['w0_ts']:.4f}",
+                 f"{coefficients['q']:.0f}" if abs(coefficients["q"]) < 1e5 else "inf",
+                 cell(row.get("tt", {})), cell(row.get("tt", {}), "sndr_mean_db"),
+                 cell(row["ss_cold"]) if "ss_cold" in row else "", cell(row["ff_hot"]) if "ff_hot" in row else ""]
+        text.append("| " + " | ".join(cells) + " |")
+    failed = [f"- {row['name']}, {corner}: {row[corner]['error']}" for row in rows
+              for corner in CORNERS if isinstance(row.get(corner), dict) and "error" in row[corner]]
+    failed += [f"- {row['name']}: {row['error']}" for row in rows if "error" in row]
+    if failed:
+        text += ["", "Failed points:", "", *failed]
+    return text
+
+
+def write_coefficients(path, record):
+    """Put the coefficient sweep's section into the note, in place of its old one or before the failed points."""
+    lines = Path(path).read_text().splitlines() if Path(path).is_file() else ["# Model sweeps", ""]
+    section = coefficient_section(record["coefficients"], record)
+    if COEFFICIENT_HEADING in lines:
+        start = lines.index(COEFFICIENT_HEADING)
+        end = next((index for index in range(start + 1, len(lines)) if lines[index].startswith("## ")), len(lines))
+    else:
+        start = end = lines.index("## Failed points") if "## Failed points" in lines else len(lines)
+    lines[start:end] = section + [""]
+    Path(path).write_text("\n".join(lines).rstrip("\n") + "\n")
+
+
+def run_coefficients(args):
+    commit, dirty = source()
+    slots = Slots(2)
+    with ThreadPoolExecutor(max_workers=8) as pool, ThreadPoolExecutor(max_workers=len(CORNERS)) as corners:
+        jobs = {corner: corners.submit(corner_run, args, slots, corner) for corner in CORNERS}
+        bases = {corner: {"corner": corner, **job.result()} for corner, job in jobs.items()}
+        failed = [f"{corner}: {base['error']}" for corner, base in bases.items() if "error" in base]
+        if failed:
+            raise ValueError("no parameters at " + "; ".join(failed))
+        sweep = coefficient_sweep(args, slots, pool, bases)
+    sweep["command"] = "python -m ctdsm.sweeps --coefficients"
+    record = {"commit": commit, "dirty": dirty, "date": datetime.date.today().isoformat(), "coefficients": sweep}
+    Path(args.coefficients_json).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.coefficients_json).write_text(json.dumps(record, indent=1) + "\n")
+    write_coefficients(args.out, record)
+    for row in sweep["points"]:
+        if "tt" in row and "sndr_db" in row["tt"]:
+            print(f"{row['name']}: tt lowest {row['tt']['sndr_db']:.2f} dB, mean {row['tt']['sndr_mean_db']:.2f} dB, "
+                  f"rin {row['rin']:.0f} r1 {row['r1']:.0f} r2 {row['r2']:.0f} r3 {row['r3']:.0f}")
+
+
 def run(args):
     started = time.monotonic()
     commit, dirty = source()
@@ -382,6 +565,11 @@ def run(args):
     with ThreadPoolExecutor(max_workers=16) as pool, ThreadPoolExecutor(max_workers=len(CORNERS)) as corners:
         jobs = {corner: corners.submit(sweep_corner, args, slots, pool, corner) for corner in CORNERS}
         results = {corner: job.result() for corner, job in jobs.items()}
+        bases = {corner: result["run"] for corner, result in results.items()}
+        coefficients = None
+        if not any("error" in base for base in bases.values()):
+            coefficients = coefficient_sweep(args, slots, pool, bases)
+            coefficients["command"] = "make sweeps"
     record = {
         "commit": commit,
         "dirty": dirty,
@@ -392,6 +580,8 @@ def run(args):
         "sndr_row_db": SNDR_ROW_DB,
         "corners": results,
     }
+    if coefficients is not None:
+        record["coefficients"] = coefficients
     Path(args.json).parent.mkdir(parents=True, exist_ok=True)
     Path(args.json).write_text(json.dumps(record, indent=1) + "\n")
     write_doc(args.out, record)
@@ -410,11 +600,17 @@ def parser():
     p.add_argument("--out", default="doc/sweeps.md")
     p.add_argument("--png", default="doc/plots/sndr_level.png")
     p.add_argument("--rewrite", action="store_true", help="write the note and plot again from the JSON, running nothing")
+    p.add_argument("--coefficients", action="store_true",
+                   help="run only the coefficient sweep and put its section into the note")
+    p.add_argument("--coefficients-json", default="build/sweeps/coefficients.json")
     return p
 
 
 def main(argv=None):
     args = parser().parse_args(argv)
+    if args.coefficients:
+        run_coefficients(args)
+        return
     if args.rewrite:
         record = plots.read_sweeps(args.json)
         write_doc(args.out, record)

@@ -26,7 +26,7 @@ The parameter file holds one `name value` pair a line in SI units, with `#` comm
 
 ## Testbench
 
-`model_tb.sv` takes the clock period from the parameter file and makes both phases exactly ts/2, with the first rising edge at ts/2. The input is `+dc` before `+t0` and `+amplitude` times a sine of `+frequency` from `+t0` on, updated 50 times a clock. It writes the edge time, up and dn of `+clocks` rising edges to `+codes=FILE`, reading them at the falling edge, so comp_delay must be below ts/2. For checks, `+trace=FILE` writes every model step: its end time, length, noise sample, mean DAC voltage, the DAC area so far and vq.
+`model_tb.sv` takes the clock period from the parameter file and makes both phases exactly ts/2, with the first rising edge at ts/2. The input is `+dc` before `+t0` and `+amplitude` times a sine of `+frequency` with `+phase` (radians) at `+t0` from `+t0` on, updated 50 times a clock. It writes the edge time, up and dn of `+clocks` rising edges to `+codes=FILE`, reading them at the falling edge, so comp_delay must be below ts/2. For checks, `+trace=FILE` writes every model step: its end time, length, noise sample, mean DAC voltage, the DAC area so far and vq.
 
 ## Notes
 
