@@ -79,6 +79,23 @@ Read back from each corner's `command.log` (characterisation and the bench's sta
 | model_q | 19.6 | 27.3 | 14.3 |
 | comp_trip_mv | 102.0 | 102.8 | 101.2 |
 
+## SNDR against the resistor set
+
+Written by `python -m ctdsm.sweeps --coefficients` on 2026-12-22 from commit 2505ef2. R1, R2, R3 and Rin = Rdac are resized against the tt characterisation, whose C3 (the bank at its table code), cvx and C2 stay as drawn, so that a1, a0 and w0 take the given values with an ideal opamp and the first-order term cancels to the given share (1 is exact cancellation with an ideal opamp). The model keeps the characterised A(s), the network above the band and the noise, and each resistor's midpoint capacitance scales with its length. Each point is the model bench's three tones (near 150, 250 and 350 kHz at -3 dBFS, 16384 clocks, noise seeds 1, 2 and 3), given as the lowest and the mean in dB. At ss_cold and ff_hot the drawn set and the best tt set run with each resistor scaled by the same ratio as at tt.
+
+| Point | Rin = Rdac (kOhm) | R1 (kOhm) | R2 (kOhm) | R3 (kOhm) | a0 Ts^2 | w0 Ts | Q (ideal opamp) | tt lowest | tt mean | ss_cold lowest | ff_hot lowest |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| drawn | 49.97 | 34.41 | 803.7 | 12.03 | 1.048 | 0.0533 | 55 | 61.6 | 62.4 | 61.5 | 62.5 |
+| a0 1.100, cancellation 0.97 (best) | 49.52 | 34.12 | 716.2 | 11.49 | 1.100 | 0.0567 | 4 | 61.9 | 62.2 | 61.4 | 62.7 |
+| a0 1.100, cancellation 1.00 | 49.52 | 33.09 | 738.4 | 11.61 | 1.100 | 0.0567 | inf | 61.7 | 62.2 |  |  |
+| a0 1.100, cancellation 1.03 | 49.52 | 32.13 | 760.5 | 11.73 | 1.100 | 0.0567 | -4 | 61.2 | 61.7 |  |  |
+| a0 1.236, cancellation 0.97 | 49.52 | 30.36 | 804.8 | 10.20 | 1.236 | 0.0567 | 3 | 61.8 | 62.6 |  |  |
+| a0 1.236, cancellation 1.00 | 49.52 | 29.45 | 829.6 | 10.30 | 1.236 | 0.0567 | inf | 61.5 | 61.9 |  |  |
+| a0 1.236, cancellation 1.03 | 49.52 | 28.59 | 854.5 | 10.40 | 1.236 | 0.0567 | -3 | 60.6 | 60.6 |  |  |
+| a0 1.360, cancellation 0.97 | 49.52 | 27.59 | 885.5 | 9.25 | 1.360 | 0.0567 | 3 | 60.5 | 61.0 |  |  |
+| a0 1.360, cancellation 1.00 | 49.52 | 26.77 | 912.9 | 9.34 | 1.360 | 0.0567 | inf | 59.6 | 60.2 |  |  |
+| a0 1.360, cancellation 1.03 | 49.52 | 25.99 | 940.3 | 9.44 | 1.360 | 0.0567 | -3 | 56.1 | 58.8 |  |  |
+
 ## Failed points
 
 - tt, levels -60: ValueError: every code is 0, so there is no SNDR: the input and the noise stay inside the quantizer's thresholds
