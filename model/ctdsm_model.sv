@@ -6,14 +6,16 @@
 `define STEP_ROW(m, i) \
   x[i] = m[i][0]*x_last[0] + m[i][1]*x_last[1] + m[i][2]*x_last[2] + m[i][3]*x_last[3] \
        + m[i][4]*x_last[4] + m[i][5]*x_last[5] + m[i][6]*x_last[6] + m[i][7]*x_last[7] \
-       + m[i][8]*x_last[8] + m[i][9]*x_last[9] + m[i][10]*x_last[10] \
-       + m[i][11]*drive + m[i][12]*dac_average;
+       + m[i][8]*x_last[8] + m[i][9]*x_last[9] + m[i][10]*x_last[10] + m[i][11]*x_last[11] \
+       + m[i][12]*x_last[12] + m[i][13]*drive + m[i][14]*dac_average;
 `define COPY_STATE \
   x_last[0] = x[0]; x_last[1] = x[1]; x_last[2] = x[2]; x_last[3] = x[3]; x_last[4] = x[4]; x_last[5] = x[5]; \
-  x_last[6] = x[6]; x_last[7] = x[7]; x_last[8] = x[8]; x_last[9] = x[9]; x_last[10] = x[10];
+  x_last[6] = x[6]; x_last[7] = x[7]; x_last[8] = x[8]; x_last[9] = x[9]; x_last[10] = x[10]; x_last[11] = x[11]; \
+  x_last[12] = x[12];
 `define STEP_ROWS(m) \
   `STEP_ROW(m, 0) `STEP_ROW(m, 1) `STEP_ROW(m, 2) `STEP_ROW(m, 3) `STEP_ROW(m, 4) `STEP_ROW(m, 5) \
-  `STEP_ROW(m, 6) `STEP_ROW(m, 7) `STEP_ROW(m, 8) `STEP_ROW(m, 9) `STEP_ROW(m, 10)
+  `STEP_ROW(m, 6) `STEP_ROW(m, 7) `STEP_ROW(m, 8) `STEP_ROW(m, 9) `STEP_ROW(m, 10) `STEP_ROW(m, 11) \
+  `STEP_ROW(m, 12)
 
 module ctdsm_model (
   input  logic clk,    // 64 MHz, rising edge decides
@@ -25,17 +27,20 @@ module ctdsm_model (
 );
 
   // PARAMETERS
-  localparam int NAMES = 31;
-  localparam int STATES = 11;           // vg, vx, stage1, stage2, five midpoints, two switched bank parts
+  localparam int NAMES = 36;
+  localparam int SECTIONS = 4;          // opamp sections, one pole and at most one zero each
+  localparam int STATES = 13;           // vg, vx, four opamp sections, five midpoints, two switched bank parts
   localparam int COLUMNS = STATES + 2;  // and the source and DAC inputs
   string name_list [0:NAMES-1];
   real   given [0:NAMES-1];
   bit    seen [0:NAMES-1];
 
   real ts, rin, rdac, r1, r2, r3, c3, cg, cgx, cvx, c2;
-  real cm_in, cm_dac, cm1, cm2, cm3;    // F, at the midpoint of each resistor
+  real cm_in, cm_dac, cm1, cm2, cm3;    // F, spread along each resistor
   real c3s, r3s, c2s, r2s;              // switched parts of C3 and C2 and their switch resistance
-  real a0, p1_hz, p2_hz, z_hz, noise_v2_hz;
+  real a0, noise_v2_hz;
+  real pole_hz [0:SECTIONS-1];          // 0 for a section that is not there
+  real zero_hz [0:SECTIONS-1];          // 0 for no zero, negative for a right-half-plane zero
   real vth, comp_offset, comp_delay, dac_volts, dac_start, dac_end;
 
   // RUN SETTINGS
@@ -58,13 +63,14 @@ module ctdsm_model (
   bit  ready;                           // parameters read, network discretised
   event stepped;
 
-  // OPAMP OUTPUT, vo = out_stage1*stage1 + out_stage2*stage2 + out_vg*vg
-  real wp1, wp2, wz;
-  real out_stage1, out_stage2, out_vg;
+  // OPAMP, A(s) = a0 (1 + s/wz1)/(1 + s/wp1) ... (1 + s/wz4)/(1 + s/wp4)
+  real wp [0:SECTIONS-1];
+  real through [0:SECTIONS-1];          // wp/wz, the share of a section's input that passes at once
+  real out_vg;                          // vo per vg that passes every section at once
 
   // STATE (s: seconds, V: volts)
-  // x holds vg, vx, stage1, stage2, the midpoints of Rin, Rdac, R1, R2 and R3,
-  // and the voltages across the switched parts of C3 and C2.
+  // x holds vg, vx, the four opamp sections, the midpoints of Rin, Rdac, R1, R2
+  // and R3, and the voltages across the switched parts of C3 and C2.
   real x [0:STATES-1];
   real x_last [0:STATES-1];
   real vg, vx;
@@ -118,7 +124,8 @@ module ctdsm_model (
     string line, name, text, extra;
 
     name_list = '{"ts", "rin", "rdac", "r1", "r2", "r3", "c3", "cg", "cgx", "cvx", "c2",
-                  "cm_in", "cm_dac", "cm1", "cm2", "cm3", "c3s", "r3s", "c2s", "r2s", "a0", "p1_hz", "p2_hz", "z_hz", "noise_v2_hz",
+                  "cm_in", "cm_dac", "cm1", "cm2", "cm3", "c3s", "r3s", "c2s", "r2s", "a0", "p1_hz", "p2_hz", "p3_hz", "p4_hz",
+                  "z1_hz", "z2_hz", "z3_hz", "z4_hz", "noise_v2_hz",
                   "vth", "comp_offset", "comp_delay", "dac_volts", "dac_start", "dac_end"};
     for (int i = 0; i < NAMES; i++) seen[i] = 0;
 
@@ -166,9 +173,10 @@ module ctdsm_model (
     c2s = value_of("c2s");
     r2s = value_of("r2s");
     a0 = value_of("a0");
-    p1_hz = value_of("p1_hz");
-    p2_hz = value_of("p2_hz");
-    z_hz = value_of("z_hz");
+    for (int k = 0; k < SECTIONS; k++) begin
+      pole_hz[k] = value_of($sformatf("p%0d_hz", k + 1));
+      zero_hz[k] = value_of($sformatf("z%0d_hz", k + 1));
+    end
     noise_v2_hz = value_of("noise_v2_hz");
     vth = value_of("vth");
     comp_offset = value_of("comp_offset");
@@ -186,8 +194,11 @@ module ctdsm_model (
       $fatal(1, "ctdsm_model: %s: the midpoint capacitances must not be negative, r3s and r2s must be positive", path);
     if (!(c3s >= 0 && c3s <= c3 && c2s >= 0 && c2s <= c2 && cvx - c2s + cgx > 0 && cg + c3 - c3s + cgx > 0))
       $fatal(1, "ctdsm_model: %s: c3s and c2s must lie between 0 and c3 and c2", path);
-    if (!(a0 > 0 && p1_hz > 0 && p2_hz >= 0 && z_hz >= 0))
-      $fatal(1, "ctdsm_model: %s: a0 and p1_hz must be positive, p2_hz and z_hz not negative", path);
+    if (!(a0 > 0 && pole_hz[0] > 0))
+      $fatal(1, "ctdsm_model: %s: a0 and p1_hz must be positive", path);
+    for (int k = 0; k < SECTIONS; k++)
+      if (pole_hz[k] < 0 || (zero_hz[k] != 0 && pole_hz[k] == 0))
+        $fatal(1, "ctdsm_model: %s: p%0d_hz must not be negative, and z%0d_hz needs p%0d_hz", path, k + 1, k + 1, k + 1);
     if (!(noise_v2_hz >= 0 && vth >= 0 && comp_delay >= 0))
       $fatal(1, "ctdsm_model: %s: noise_v2_hz, vth and comp_delay must not be negative", path);
     if (!(dac_start >= 0 && dac_end > dac_start && dac_end <= 2 * ts))
@@ -211,9 +222,16 @@ module ctdsm_model (
   endtask
 
   // NETWORK EQUATIONS
-  // A resistor's distributed capacitance sits at its midpoint, between two
-  // halves. A midpoint without capacitance is no node: it takes the
-  // conductance-weighted mean of its ends, and its state stays at zero.
+  // A resistor is an RC line of capacitance cm, modelled by two halves with 2/3
+  // of cm at their joint and 1/6 at each end (Simpson's rule). That split gives
+  // the line's own delay, RC/6, from one end to the other. With all of cm at the
+  // joint the delay would be RC/4 for a fit that matches the end admittance,
+  // which puts the DAC's current into vg a nanosecond late. The end at the input
+  // pin sits behind the source and is left out. A joint without capacitance is
+  // no node: it takes the conductance-weighted mean of its ends, and its state
+  // stays at zero.
+  real mid_in, mid_dac, mid1, mid2, mid3;
+  real cg_node, cvx_node;
   function automatic real midpoint(input real node, end_a, end_b, g_a, g_b, capacitance);
     return (capacitance > 0) ? node : (end_a * g_a + end_b * g_b) / (g_a + g_b);
   endfunction
@@ -226,21 +244,26 @@ module ctdsm_model (
   real probe [0:STATES-1];
   real rate [0:STATES-1];
   task automatic slope(input real source, dac);
-    real vg_, vx_, stage1_, stage2_, vo_, partial;
+    real vg_, vx_, vo_, partial;
     real g_in, g_half_in, g_half_dac, g_half1, g_half2, g_half3;
     real m_in, m_dac, m1, m2, m3, i3_switched, i2_switched;
     real current_g, current_x, a11, a12, a21, a22, b1, b2, determinant;
 
     vg_ = probe[0];
     vx_ = probe[1];
-    stage1_ = probe[2];
-    stage2_ = probe[3];
 
-    // Opamp, vo = -A(s) vg
-    rate[2] = wp1 * (-a0 * vg_ - stage1_);
-    rate[3] = (p2_hz > 0) ? wp2 * (stage1_ - stage2_) : 0.0;
-    vo_ = out_stage1 * stage1_ + out_stage2 * stage2_ + out_vg * vg_;
-    partial = out_stage1 * rate[2] + out_stage2 * rate[3];
+    // Opamp, vo = -A(s) vg, one section after another. Each section's output is
+    // through*input + (1 - through)*state, and partial is the part of vo' that
+    // does not come from vg'.
+    vo_ = -a0 * vg_;
+    partial = 0.0;
+    for (int k = 0; k < SECTIONS; k++) begin
+      rate[2 + k] = (wp[k] > 0) ? wp[k] * (vo_ - probe[2 + k]) : 0.0;
+      if (wp[k] > 0) begin
+        vo_ = through[k] * vo_ + (1.0 - through[k]) * probe[2 + k];
+        partial = through[k] * partial + (1.0 - through[k]) * rate[2 + k];
+      end
+    end
 
     // Resistor midpoints
     g_in = 1.0 / (rsource + rin / 2.0);
@@ -249,32 +272,32 @@ module ctdsm_model (
     g_half1 = 2.0 / r1;
     g_half2 = 2.0 / r2;
     g_half3 = 2.0 / r3;
-    m_in = midpoint(probe[4], source, vg_, g_in, g_half_in, cm_in);
-    m_dac = midpoint(probe[5], dac, vg_, g_half_dac, g_half_dac, cm_dac);
-    m1 = midpoint(probe[6], vg_, vx_, g_half1, g_half1, cm1);
-    m2 = midpoint(probe[7], vx_, vo_, g_half2, g_half2, cm2);
-    m3 = midpoint(probe[8], vx_, 0.0, g_half3, g_half3, cm3);
-    rate[4] = midpoint_slope(m_in, source, vg_, g_in, g_half_in, cm_in);
-    rate[5] = midpoint_slope(m_dac, dac, vg_, g_half_dac, g_half_dac, cm_dac);
-    rate[6] = midpoint_slope(m1, vg_, vx_, g_half1, g_half1, cm1);
-    rate[7] = midpoint_slope(m2, vx_, vo_, g_half2, g_half2, cm2);
-    rate[8] = midpoint_slope(m3, vx_, 0.0, g_half3, g_half3, cm3);
+    m_in = midpoint(probe[6], source, vg_, g_in, g_half_in, mid_in);
+    m_dac = midpoint(probe[7], dac, vg_, g_half_dac, g_half_dac, mid_dac);
+    m1 = midpoint(probe[8], vg_, vx_, g_half1, g_half1, mid1);
+    m2 = midpoint(probe[9], vx_, vo_, g_half2, g_half2, mid2);
+    m3 = midpoint(probe[10], vx_, 0.0, g_half3, g_half3, mid3);
+    rate[6] = midpoint_slope(m_in, source, vg_, g_in, g_half_in, mid_in);
+    rate[7] = midpoint_slope(m_dac, dac, vg_, g_half_dac, g_half_dac, mid_dac);
+    rate[8] = midpoint_slope(m1, vg_, vx_, g_half1, g_half1, mid1);
+    rate[9] = midpoint_slope(m2, vx_, vo_, g_half2, g_half2, mid2);
+    rate[10] = midpoint_slope(m3, vx_, 0.0, g_half3, g_half3, mid3);
 
     // Switched bank parts, C3s from vg to vo and C2s from vx to -vo, each behind its switch
-    i3_switched = (c3s > 0) ? (vg_ - vo_ - probe[9]) / r3s : 0.0;
-    i2_switched = (c2s > 0) ? (vx_ + vo_ - probe[10]) / r2s : 0.0;
-    rate[9] = (c3s > 0) ? i3_switched / c3s : 0.0;
-    rate[10] = (c2s > 0) ? i2_switched / c2s : 0.0;
+    i3_switched = (c3s > 0) ? (vg_ - vo_ - probe[11]) / r3s : 0.0;
+    i2_switched = (c2s > 0) ? (vx_ + vo_ - probe[12]) / r2s : 0.0;
+    rate[11] = (c3s > 0) ? i3_switched / c3s : 0.0;
+    rate[12] = (c2s > 0) ? i2_switched / c2s : 0.0;
 
     // Nodes vg and vx, with vo' = partial + out_vg vg' and the fixed C2 to the opposite output (-vo)
-    //   cg vg' + (c3 - c3s) (vg' - vo') + cgx (vg' - vx') = current_g
-    //   (cvx - c2s) vx' + (c2 - c2s) vo' + cgx (vx' - vg') = current_x
+    //   cg_node vg' + (c3 - c3s) (vg' - vo') + cgx (vg' - vx') = current_g
+    //   (cvx_node - c2s) vx' + (c2 - c2s) vo' + cgx (vx' - vg') = current_x
     current_g = (m_in - vg_) * g_half_in + (m_dac - vg_) * g_half_dac + (m1 - vg_) * g_half1 - i3_switched;
     current_x = (m1 - vx_) * g_half1 + (m2 - vx_) * g_half2 + (m3 - vx_) * g_half3 - i2_switched;
-    a11 = cg + (c3 - c3s) + cgx - (c3 - c3s) * out_vg;
+    a11 = cg_node + (c3 - c3s) + cgx - (c3 - c3s) * out_vg;
     a12 = -cgx;
     a21 = (c2 - c2s) * out_vg - cgx;
-    a22 = cvx - c2s + cgx;
+    a22 = cvx_node - c2s + cgx;
     b1 = current_g + (c3 - c3s) * partial;
     b2 = current_x - (c2 - c2s) * partial;
     determinant = a11 * a22 - a12 * a21;
@@ -283,19 +306,21 @@ module ctdsm_model (
   endtask
 
   task automatic build_network();
-    wp1 = 2.0 * 3.141592653589793 * p1_hz;
-    wp2 = 2.0 * 3.141592653589793 * p2_hz;
-    wz  = 2.0 * 3.141592653589793 * z_hz;
+    // Line capacitance at the joints and at vg and vx
+    mid_in = 2.0 / 3.0 * cm_in;
+    mid_dac = 2.0 / 3.0 * cm_dac;
+    mid1 = 2.0 / 3.0 * cm1;
+    mid2 = 2.0 / 3.0 * cm2;
+    mid3 = 2.0 / 3.0 * cm3;
+    cg_node = cg + (cm_in + cm_dac + cm1) / 6.0;
+    cvx_node = cvx + (cm1 + cm2 + cm3) / 6.0;
 
-    // Opamp output taps
-    if (p2_hz > 0) begin
-      out_stage1 = (z_hz > 0) ? wp2 / wz : 0.0;
-      out_stage2 = 1.0 - out_stage1;
-      out_vg = 0.0;
-    end else begin
-      out_stage1 = (z_hz > 0) ? 1.0 - wp1 / wz : 1.0;
-      out_stage2 = 0.0;
-      out_vg = (z_hz > 0) ? -a0 * wp1 / wz : 0.0;
+    // Opamp sections
+    out_vg = -a0;
+    for (int k = 0; k < SECTIONS; k++) begin
+      wp[k] = 2.0 * 3.141592653589793 * pole_hz[k];
+      through[k] = (zero_hz[k] != 0) ? pole_hz[k] / zero_hz[k] : 0.0;
+      if (wp[k] > 0) out_vg *= through[k];
     end
 
     // The equations are linear, so each column of [A B] is the slope for one unit state or input
@@ -376,6 +401,13 @@ module ctdsm_model (
       dac_integral -= dac_volts * previous_code * overlap(from, to, previous_edge + dac_start, previous_edge + dac_end);
   endfunction
 
+  // vo from vg and the opamp states after a step
+  function real opamp_output(input real vg_now);
+    opamp_output = -a0 * vg_now;
+    for (int k = 0; k < SECTIONS; k++)
+      if (wp[k] > 0) opamp_output = through[k] * opamp_output + (1.0 - through[k]) * x[2 + k];
+  endfunction
+
   // ONE STEP
   // The source and the DAC are taken as their means over the step, so the pulse
   // area is exact whatever the step.
@@ -400,7 +432,7 @@ module ctdsm_model (
     end
     vg = x[0];
     vx = x[1];
-    vo = out_stage1 * x[2] + out_stage2 * x[3] + out_vg * vg;
+    vo = opamp_output(vg);
     vq = -vo;
 
     source_last = source_now;

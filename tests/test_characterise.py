@@ -14,7 +14,9 @@ NETWORK = {
     "c3": 0.86e-12, "cg": 0.35e-12, "cgx": 0.06e-12, "cvx": 3.9e-12, "c2": -1.7e-12,
 }
 
-OPAMP = {"a0": 1150.0, "p1_hz": 1.2e6, "p2_hz": 14e6, "z_hz": 80e6}
+# A doublet near the band edge, a left- and a right-half-plane zero, and no fourth section
+OPAMP = {"a0": 1150.0, "p1_hz": 1.5e6, "p2_hz": 3.5e6, "p3_hz": 15e6, "p4_hz": 0.0,
+         "z1_hz": 4.8e6, "z2_hz": 80e6, "z3_hz": -850e6, "z4_hz": 0.0}
 
 
 def synthetic_runs(values=NETWORK):
@@ -101,19 +103,38 @@ def test_ngspice_output_with_a_missing_vector_fails():
 
 # OPAMP GAIN
 
-def test_gain_fits_back_known_poles_and_zero():
+def test_gain_fits_back_known_poles_and_zeros():
     frequency = np.logspace(4, math.log10(2e9), 150)
     fitted, errors = characterise.fit_gain(frequency, characterise.gain_model(frequency, **OPAMP))
-    for name, value in OPAMP.items():
-        assert fitted[name] == pytest.approx(value, rel=0.01), name
-    assert errors["max"] < 0.01
+    for name in ("a0", "p1_hz", "p2_hz", "p3_hz", "z1_hz", "z2_hz", "z3_hz"):
+        assert fitted[name] == pytest.approx(OPAMP[name], rel=0.01), name
+    # the spare section cancels itself
+    assert fitted["p4_hz"] == pytest.approx(fitted["z4_hz"], rel=1e-3)
+    assert errors["max"] < 1e-3
 
 
-def test_gain_with_a_wrong_pole_shows_its_error():
+def test_gain_with_a_resonance_shows_its_error():
     frequency = np.logspace(4, math.log10(2e9), 150)
-    gain = characterise.gain_model(frequency, **OPAMP) / (1 + 1j * frequency / 300e6)
+    s, w = 2j * np.pi * frequency, 2 * np.pi * 200e6
+    gain = characterise.gain_model(frequency, **OPAMP) * w**2 / (s**2 + s * w / 3 + w**2)
     _, errors = characterise.fit_gain(frequency, gain)
     assert errors["max"] > 0.1
+
+
+def test_gain_bands_split_the_error_by_frequency():
+    frequency = np.logspace(4, math.log10(2e9), 150)
+    exact = characterise.gain_model(frequency, **OPAMP)
+    off = exact * np.where(frequency > 100e6, 1.05, 1.0) * np.where(frequency < 1e5, 0.98, 1.0)
+    bands = characterise.gain_bands_of(OPAMP, frequency, off)
+    assert bands[(0, 1e6)] == pytest.approx(1 / 0.98 - 1, rel=1e-6)
+    assert bands[(1e6, 8e6)] < 1e-12 and bands[(8e6, 64e6)] < 1e-12
+    assert bands[(64e6, 300e6)] == pytest.approx(1 - 1 / 1.05, rel=1e-6)
+
+
+def test_gain_fit_refuses_a_short_sweep():
+    frequency = np.logspace(4, 8, 50)
+    with pytest.raises(ValueError, match="below"):
+        characterise.fit_gain(frequency, characterise.gain_model(frequency, **OPAMP))
 
 
 # NOISE
@@ -199,14 +220,24 @@ def test_dac_pulse_area_start_and_end(generated):
         start, end = edges[index] + 8.4e-9, edges[index] + 16.2e-9
         ramp = np.clip((time_axis - start) / 0.2e-9 + 0.5, 0, 1) * np.clip((end - time_axis) / 0.2e-9 + 0.5, 0, 1)
         current += sign * 1.2 / resistance * ramp
+    # the outputs lead the current by the line's delay of 0.3 ns
+    outputs = np.interp(time_axis + 0.3e-9, time_axis, current) * resistance
     table = transient(generated / "charact_dac.txt", time_axis,
-                      **{"i(vvgp)": current / 2 + 1e-9, "i(vvgn)": -current / 2 + 1e-9})
+                      **{"i(vvgp)": current / 2 + 1e-9, "i(vvgn)": -current / 2 + 1e-9,
+                         "v(dacp)": 0.9 + outputs / 2, "v(dacn)": 0.9 - outputs / 2})
     pulses = characterise.dac_pulses(table, resistance, codes)
     result = characterise.dac_parameters(pulses)
-    assert result["dac_start"] == pytest.approx(8.4e-9, abs=10e-12)
-    assert result["dac_end"] == pytest.approx(16.2e-9, abs=10e-12)
+    assert result["dac_start"] == pytest.approx(8.1e-9, abs=10e-12)
+    assert result["dac_end"] == pytest.approx(15.9e-9, abs=10e-12)
+    assert pulses[0]["current_start"] == pytest.approx(8.4e-9, abs=10e-12)
+    assert pulses[1]["current_end"] == pytest.approx(16.2e-9, abs=10e-12)
     assert result["dac_volts"] == pytest.approx(1.2, rel=2e-3)
     assert result["dac_volts"] * (result["dac_end"] - result["dac_start"]) == pytest.approx(pulses[0]["area"], rel=1e-3)
+
+    without_outputs = transient(generated / "charact_dac_no_outputs.txt", time_axis,
+                                **{"i(vvgp)": current / 2 + 1e-9, "i(vvgn)": -current / 2 + 1e-9})
+    with pytest.raises(wrdata.DataError):
+        characterise.dac_pulses(without_outputs, resistance, codes)
 
     with pytest.raises(ValueError, match="wrong sign"):
         characterise.dac_pulses(table, resistance, {1: 1, 2: 1})
@@ -272,7 +303,8 @@ def test_residual_bands_split_the_error_by_frequency():
 
 def test_model_loop_gain_at_dc():
     # with a near-ideal opamp vg is a virtual ground, so vq/vin = gs (g1 + g2 + g3) / (g1 g2)
-    values = {**NETWORK, "a0": 1e9, "p1_hz": 1e12, "p2_hz": 1e13, "z_hz": 1e14}
+    values = {**NETWORK, **OPAMP, "a0": 1e9, "p1_hz": 1e12, "p2_hz": 1e13, "p3_hz": 0.0,
+              "z1_hz": 1e14, "z2_hz": 0.0, "z3_hz": 0.0}
     g1, g2, g3 = (1 / NETWORK[name] for name in ("r1", "r2", "r3"))
     expected = (g1 + g2 + g3) / (g1 * g2) / (100 + NETWORK["rin"])
     response = characterise.loop_response(values, np.array([1.0, 10.0]))

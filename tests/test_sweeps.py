@@ -11,37 +11,46 @@ CORNERS = sweeps.CORNERS
 
 def magnitude(values, frequency):
     s = 2j * np.pi * frequency
-    gain = values["a0"] / (1 + s / (2 * np.pi * values["p1_hz"]))
-    if values["p2_hz"]:
-        gain /= 1 + s / (2 * np.pi * values["p2_hz"])
-    if values["z_hz"]:
-        gain *= 1 + s / (2 * np.pi * values["z_hz"])
+    gain = values["a0"]
+    for pole, zero in zip(model.POLES, model.ZEROS):
+        if values[pole]:
+            gain = gain / (1 + s / (2 * np.pi * values[pole]))
+        if values[zero]:
+            gain = gain * (1 + s / (2 * np.pi * values[zero]))
     return abs(gain)
 
 
+def opamp(a0, poles, zeros=()):
+    values = {"a0": a0, **{name: 0.0 for name in model.POLES + model.ZEROS}}
+    values.update(zip(model.POLES, poles))
+    values.update(zip(model.ZEROS, zeros))
+    return values
+
+
 OPAMPS = [
-    {"a0": 1000.0, "p1_hz": 300e3, "p2_hz": 1e9, "z_hz": 0.0},
-    {"a0": 800.0, "p1_hz": 250e3, "p2_hz": 400e6, "z_hz": 900e6},
-    {"a0": 3000.0, "p1_hz": 60e3, "p2_hz": 0.0, "z_hz": 0.0},
+    opamp(1000.0, [300e3, 1e9]),
+    opamp(800.0, [250e3, 400e6], [900e6]),
+    opamp(3000.0, [60e3]),
+    opamp(1150.0, [1.5e6, 3.5e6, 15e6, 3.7e9], [4.8e6, 80e6, -850e6, 2.2e9]),
 ]
 
 
 def test_single_pole_unity_frequency():
-    values = {"a0": 1000.0, "p1_hz": 100e3, "p2_hz": 0.0, "z_hz": 0.0}
+    values = opamp(1000.0, [100e3])
     expected = 100e3 * np.sqrt(1000.0**2 - 1)
     assert sweeps.unity_frequency(values) == pytest.approx(expected, rel=1e-6)
 
 
-@pytest.mark.parametrize("opamp", OPAMPS)
+@pytest.mark.parametrize("values", OPAMPS)
 @pytest.mark.parametrize("target", [100e6, 150e6, 200e6, 300e6, 400e6])
-def test_scaled_opamp_crosses_unity_at_target(opamp, target):
-    values = {**opamp, "c3": 1e-12}
+def test_scaled_opamp_crosses_unity_at_target(values, target):
+    values = {**values, "c3": 1e-12}
     scaled, factor = sweeps.scale_to_unity(values, target)
     assert magnitude(scaled, 0.995 * target) > 1 > magnitude(scaled, 1.005 * target)
     assert magnitude(scaled, target) == pytest.approx(1.0, abs=0.005)
-    for name in ("p1_hz", "p2_hz", "z_hz"):
-        assert scaled[name] == pytest.approx(factor * opamp[name])
-    assert scaled["a0"] == opamp["a0"] and scaled["c3"] == 1e-12
+    for name in model.POLES + model.ZEROS:
+        assert scaled[name] == pytest.approx(factor * values[name])
+    assert scaled["a0"] == values["a0"] and scaled["c3"] == 1e-12
 
 
 def test_scale_follows_target():
@@ -56,21 +65,22 @@ def test_scale_refuses_target_that_needs_negative_frequency(target):
         sweeps.scale_to_unity(OPAMPS[0], target)
 
 
-@pytest.mark.parametrize("missing", ["a0", "p1_hz", "p2_hz", "z_hz"])
+@pytest.mark.parametrize("missing", ["a0", "p1_hz", "p4_hz", "z1_hz", "z4_hz"])
 def test_scale_refuses_missing_parameter(missing):
     values = {name: value for name, value in OPAMPS[0].items() if name != missing}
     with pytest.raises(ValueError, match=f"{missing} missing"):
         sweeps.scale_to_unity(values, 300e6)
 
 
-@pytest.mark.parametrize("opamp", [
-    {"a0": 0.5, "p1_hz": 1e6, "p2_hz": 0.0, "z_hz": 0.0},  # never above 1
-    {"a0": 1000.0, "p1_hz": 1e6, "p2_hz": 0.0, "z_hz": 100e6},  # levels off at 10
-    {"a0": 1000.0, "p1_hz": -1e6, "p2_hz": 0.0, "z_hz": 0.0},
+@pytest.mark.parametrize("values", [
+    opamp(0.5, [1e6]),  # never above 1
+    opamp(1000.0, [1e6], [100e6]),  # levels off at 10
+    opamp(1000.0, [-1e6]),
+    opamp(1000.0, [1e6, -3e6]),
 ])
-def test_scale_refuses_opamp_without_one_crossing(opamp):
+def test_scale_refuses_opamp_without_one_crossing(values):
     with pytest.raises(ValueError):
-        sweeps.scale_to_unity(opamp, 300e6)
+        sweeps.scale_to_unity(values, 300e6)
 
 
 def test_slots_never_exceed_their_count():

@@ -57,7 +57,7 @@ vvgn vgn 0 {vcm}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(clk) i(vvgp) i(vvgn)
+save v(vdd) v(clk) i(vvgp) i(vvgn) v(dacp) v(dacn)
 
 * path resistance with the DAC at VCM, one side at a time
 dc vvgp 0.85 0.95 0.05
@@ -69,6 +69,6 @@ destroy all
 
 * A 20 ps maximum step avoids a "timestep too small" stop at the falling clock edges.
 tran 5p 145n 0 20p
-wrdata dac.txt v(vdd) v(clk) i(vvgp) i(vvgn)
+wrdata dac.txt v(vdd) v(clk) i(vvgp) i(vvgn) v(dacp) v(dacn)
 .endc
 .end

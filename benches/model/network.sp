@@ -1,4 +1,4 @@
-* dumptail-ctdsm model characterisation: passive network, driven at vg, vo and the input pin
+* dumptail-ctdsm model characterisation: passive network, driven at vg, vo, the input pin and the DAC outputs
 .param vcm=0.9
 
 * SUPPLY AND REFERENCES
@@ -77,18 +77,27 @@ vdrvon don 0 dc 0 ac 0
 rdrvon don don1 1
 cdrvon don1 von 1m
 
+* DRIVE AT THE DAC OUTPUTS
+* Held at AC ground in the other runs, so the Rdac line ends at a known voltage
+vdrdp ddp 0 dc 0 ac 0
+rdrdp ddp ddp1 1
+cdrdp ddp1 dacp 1m
+vdrdn ddn 0 dc 0 ac 0
+rdrdn ddn ddn1 1
+cdrdn ddn1 dacn 1m
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(inp) v(inn) v(vgp) v(vgn) v(xcore.vxp) v(xcore.vxn) v(vop) v(von) i(vdrvgp) i(vdrvgn) i(vdrvop) i(vdrvon) i(vinp) i(vinn)
+save v(inp) v(inn) v(vgp) v(vgn) v(xcore.vxp) v(xcore.vxn) v(vop) v(von) i(vdrvgp) i(vdrvgn) i(vdrvop) i(vdrvon) i(vinp) i(vinn) v(dacp) v(dacn)
 
 * drive at vg
 alter vdrvgp acmag = 0.5
 alter vdrvgn acmag = 0.5
 alter vdrvgn acphase = 180
 ac dec 10 10k 100meg
-wrdata network_vg.txt v(inp) v(inn) v(vgp) v(vgn) v(xcore.vxp) v(xcore.vxn) v(vop) v(von) i(vdrvgp) i(vdrvgn) i(vinp) i(vinn)
+wrdata network_vg.txt v(inp) v(inn) v(vgp) v(vgn) v(xcore.vxp) v(xcore.vxn) v(vop) v(von) i(vdrvgp) i(vdrvgn) i(vinp) i(vinn) v(dacp) v(dacn)
 destroy all
 
 * drive at vo
@@ -98,7 +107,7 @@ alter vdrvop acmag = 0.5
 alter vdrvon acmag = 0.5
 alter vdrvon acphase = 180
 ac dec 10 10k 100meg
-wrdata network_vo.txt v(inp) v(inn) v(vgp) v(vgn) v(xcore.vxp) v(xcore.vxn) v(vop) v(von) i(vdrvgp) i(vdrvgn) i(vinp) i(vinn)
+wrdata network_vo.txt v(inp) v(inn) v(vgp) v(vgn) v(xcore.vxp) v(xcore.vxn) v(vop) v(von) i(vdrvgp) i(vdrvgn) i(vinp) i(vinn) v(dacp) v(dacn)
 destroy all
 
 * drive at the input pin
@@ -108,6 +117,16 @@ alter vinp acmag = 0.5
 alter vinn acmag = 0.5
 alter vinn acphase = 180
 ac dec 10 10k 100meg
-wrdata network_in.txt v(inp) v(inn) v(vgp) v(vgn) v(xcore.vxp) v(xcore.vxn) v(vop) v(von) i(vdrvgp) i(vdrvgn) i(vinp) i(vinn)
+wrdata network_in.txt v(inp) v(inn) v(vgp) v(vgn) v(xcore.vxp) v(xcore.vxn) v(vop) v(von) i(vdrvgp) i(vdrvgn) i(vinp) i(vinn) v(dacp) v(dacn)
+destroy all
+
+* drive at the DAC outputs
+alter vinp acmag = 0
+alter vinn acmag = 0
+alter vdrdp acmag = 0.5
+alter vdrdn acmag = 0.5
+alter vdrdn acphase = 180
+ac dec 10 10k 100meg
+wrdata network_dac.txt v(inp) v(inn) v(vgp) v(vgn) v(xcore.vxp) v(xcore.vxn) v(vop) v(von) i(vdrvgp) i(vdrvgn) i(vinp) i(vinn) v(dacp) v(dacn)
 .endc
 .end

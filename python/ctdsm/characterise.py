@@ -48,7 +48,8 @@ class Deck:
 
 
 DECKS = (
-    Deck("network", ["top/bank_codes.spice"], ["network_vg.txt", "network_vo.txt", "network_in.txt"]),
+    Deck("network", ["top/bank_codes.spice"],
+         ["network_vg.txt", "network_vo.txt", "network_in.txt", "network_dac.txt"]),
     Deck("gain", ["top/ctdsm.spice", "top/bank_codes.spice"], ["gain.txt"]),
     Deck("noise", ["top/ctdsm.spice", "top/bank_codes.spice"], ["noise_gain.txt", "noise.txt"]),
     Deck("comparator_offset", [], ["comparator_offset.txt"]),
@@ -71,20 +72,24 @@ def half(table, positive, negative):
     return (table.get(positive) - table.get(negative)) / 2
 
 
-def read_network(path, vx=("v(xcore.vxp)", "v(xcore.vxn)")):
+def read_network(path, vx=("v(xcore.vxp)", "v(xcore.vxn)"), dac=False):
     """Half-circuit node voltages and the vg drive current of one network run.
 
     The drive current is taken into the circuit, so it is the negative of
-    ngspice's branch current of the drive source.
+    ngspice's branch current of the drive source. With dac set the run drives
+    the DAC outputs, whose voltage is then read. Otherwise the deck holds them
+    at AC ground, and vdac is zero.
     """
     table = read(path, "frequency")
+    vg = half(table, "v(vgp)", "v(vgn)")
     return {
         "frequency": table.scale,
         "vin": half(table, "v(inp)", "v(inn)"),
-        "vg": half(table, "v(vgp)", "v(vgn)"),
+        "vg": vg,
         "vx": half(table, *vx),
         "vo": half(table, "v(vop)", "v(von)"),
         "ig": -half(table, "i(vdrvgp)", "i(vdrvgn)"),
+        "vdac": half(table, "v(dacp)", "v(dacn)") if dac else np.zeros_like(vg),
     }
 
 
@@ -94,14 +99,13 @@ def network_equations(run):
     """Coefficients of the vg and vx node equations in the unknowns
     1/rin, 1/rdac, 1/r1, 1/r2, 1/r3, c3, cg, cvx, c2, cgx, and their right sides.
 
-    At vg:  ig = gin (vg - vin) + gdac vg + g1 (vg - vx) + s c3 (vg - vo) + s cg vg + s cgx (vg - vx)
+    At vg:  ig = gin (vg - vin) + gdac (vg - vdac) + g1 (vg - vx) + s c3 (vg - vo) + s cg vg + s cgx (vg - vx)
     At vx:  0  = g1 (vg - vx) + g2 (vo - vx) - g3 vx - s cvx vx - s c2 vo + s cgx (vg - vx)
-    The DAC sits at VCM, which is zero for a differential signal.
     """
     s = 2j * np.pi * np.asarray(run["frequency"])
-    vin, vg, vx, vo = (np.asarray(run[name]) for name in ("vin", "vg", "vx", "vo"))
+    vin, vg, vx, vo, vdac = (np.asarray(run[name]) for name in ("vin", "vg", "vx", "vo", "vdac"))
     zero = np.zeros_like(vg)
-    at_vg = np.stack([vg - vin, vg, vg - vx, zero, zero, s * (vg - vo), s * vg, zero, zero, s * (vg - vx)], axis=1)
+    at_vg = np.stack([vg - vin, vg - vdac, vg - vx, zero, zero, s * (vg - vo), s * vg, zero, zero, s * (vg - vx)], axis=1)
     at_vx = np.stack([zero, zero, vg - vx, vo - vx, -vx, zero, zero, -s * vx, -s * vo, s * (vg - vx)], axis=1)
     rows = np.concatenate([at_vg, at_vx])
     right = np.concatenate([np.asarray(run["ig"]), zero])
@@ -186,23 +190,28 @@ def switched_excess(capacitance, resistance, s):
     return s * capacitance / (1 + s * resistance * capacitance) - s * capacitance
 
 
-def inflow(values, s, vin, vg, vx, vo, rsource=0.0):
+def inflow(values, s, vin, vg, vx, vo, rsource=0.0, vdac=0.0):
     """Currents that the network drives into vg and into vx for the given node voltages.
 
-    c3 and c2 hold their switched parts c3s and c2s, and cvx holds the whole of
-    C2, so with no midpoint capacitance and no switched part this is the
-    lumped network of network_equations.
+    Each resistor is an RC line of capacitance cm, with 2/3 of cm at its
+    midpoint and 1/6 at each end. The end at the input pin is left out. c3 and
+    c2 hold their switched parts c3s and c2s, and cvx holds the whole of C2, so
+    with no line capacitance and no switched part this is the lumped network of
+    network_equations.
     """
     v = values
-    into_g = (tee(vin, vg, rsource + v["rin"] / 2, v["rin"] / 2, v["cm_in"], s)
-              + tee(0 * vg, vg, v["rdac"] / 2, v["rdac"] / 2, v["cm_dac"], s)
-              + tee(vx, vg, v["r1"] / 2, v["r1"] / 2, v["cm1"], s)
+    share = 2 / 3
+    end_g = (v["cm_in"] + v["cm_dac"] + v["cm1"]) / 6
+    end_x = (v["cm1"] + v["cm2"] + v["cm3"]) / 6
+    into_g = (tee(vin, vg, rsource + v["rin"] / 2, v["rin"] / 2, share * v["cm_in"], s)
+              + tee(vdac + 0 * vg, vg, v["rdac"] / 2, v["rdac"] / 2, share * v["cm_dac"], s)
+              + tee(vx, vg, v["r1"] / 2, v["r1"] / 2, share * v["cm1"], s)
               + (s * v["c3"] + switched_excess(v["c3s"], v["r3s"], s)) * (vo - vg)
-              - s * v["cg"] * vg + s * v["cgx"] * (vx - vg))
-    into_x = (tee(vg, vx, v["r1"] / 2, v["r1"] / 2, v["cm1"], s)
-              + tee(vo, vx, v["r2"] / 2, v["r2"] / 2, v["cm2"], s)
-              + tee(0 * vx, vx, v["r3"] / 2, v["r3"] / 2, v["cm3"], s)
-              - s * v["cvx"] * vx - s * v["c2"] * vo + switched_excess(v["c2s"], v["r2s"], s) * (-vo - vx)
+              - s * (v["cg"] + end_g) * vg + s * v["cgx"] * (vx - vg))
+    into_x = (tee(vg, vx, v["r1"] / 2, v["r1"] / 2, share * v["cm1"], s)
+              + tee(vo, vx, v["r2"] / 2, v["r2"] / 2, share * v["cm2"], s)
+              + tee(0 * vx, vx, v["r3"] / 2, v["r3"] / 2, share * v["cm3"], s)
+              - s * (v["cvx"] + end_x) * vx - s * v["c2"] * vo + switched_excess(v["c2s"], v["r2s"], s) * (-vo - vx)
               + s * v["cgx"] * (vg - vx))
     return into_g, into_x
 
@@ -219,7 +228,8 @@ def kcl_errors(values, runs, scales):
     errors = []
     for run, scale in zip(runs, scales):
         s = 2j * np.pi * np.asarray(run["frequency"])
-        into_g, into_x = inflow(values, s, *(np.asarray(run[name]) for name in ("vin", "vg", "vx", "vo")))
+        into_g, into_x = inflow(values, s, *(np.asarray(run[name]) for name in ("vin", "vg", "vx", "vo")),
+                                vdac=np.asarray(run["vdac"]))
         errors.append(np.stack([(np.asarray(run["ig"]) + into_g) / scale, into_x / scale]))
     return errors
 
@@ -324,80 +334,107 @@ def _levenberg_marquardt(error_of, parameters, lower, iterations=200):
 
 def network_response(values, frequency, drive):
     """Node voltages and the vg current of the half circuit for one drive
-    ('vg', 'vo' or 'vin', the other two held at zero); the inverse of the fit."""
+    ('vg', 'vo', 'vin' or 'vdac', the others held at zero); the inverse of the fit."""
     values = {**lumped({}), **values}
     s = 2j * np.pi * np.asarray(frequency)
     one = np.ones_like(s)
-    vg, vo, vin = (one * (drive == name) for name in ("vg", "vo", "vin"))
+    vg, vo, vin, vdac = (one * (drive == name) for name in ("vg", "vo", "vin", "vdac"))
     # the current into vx is affine in vx
-    at_zero = inflow(values, s, vin, vg, 0 * one, vo)[1]
-    at_one = inflow(values, s, vin, vg, one, vo)[1]
+    at_zero = inflow(values, s, vin, vg, 0 * one, vo, vdac=vdac)[1]
+    at_one = inflow(values, s, vin, vg, one, vo, vdac=vdac)[1]
     vx = -at_zero / (at_one - at_zero)
-    ig = -inflow(values, s, vin, vg, vx, vo)[0]
-    return {"frequency": np.asarray(frequency), "vin": vin, "vg": vg, "vx": vx, "vo": vo, "ig": ig}
+    ig = -inflow(values, s, vin, vg, vx, vo, vdac=vdac)[0]
+    return {"frequency": np.asarray(frequency), "vin": vin, "vg": vg, "vx": vx, "vo": vo, "ig": ig, "vdac": vdac}
 
 
 # OPAMP GAIN
-
-def gain_model(frequency, a0, p1_hz, p2_hz, z_hz):
-    s = 2j * np.pi * np.asarray(frequency)
-    numerator = 1 + (s / (2 * np.pi * z_hz) if z_hz else 0)
-    denominator = (1 + s / (2 * np.pi * p1_hz)) * (1 + (s / (2 * np.pi * p2_hz) if p2_hz else 0))
-    return a0 * numerator / denominator
-
-
-def _log_error(parameters, frequency, gain):
-    model = gain_model(frequency, *np.exp(parameters))
-    ratio = np.log(model / gain)
-    return np.concatenate([ratio.real, ratio.imag])
+# The loaded opamp has a pole-zero doublet near the band edge and its unity
+# gain near 250 MHz, so A(s) is fitted with four sections (1 + s/wz)/(1 + s/wp)
+# up to GAIN_FIT_MAX_HZ, a few times past both loops' crossings. Zeros may lie
+# in either half plane. Poles above GAIN_POLE_MAX_HZ are held there because the
+# model gains nothing from them and its discretisation would need more squarings.
+GAIN_FIT_MAX_HZ = 1e9
+GAIN_POLE_MAX_HZ = 20e9
+GAIN_BANDS_HZ = ((0, 1e6), (1e6, 8e6), (8e6, 64e6), (64e6, 300e6), (300e6, 1e9))
+GAIN_POLE_STARTS = ((1.0, 2.5, 12.0, 2000.0), (1.0, 3.0, 10.0, 300.0), (1.0, 5.0, 20.0, 1000.0))
+GAIN_ZERO_STARTS = ((3.0, 60.0, -700.0, 1500.0), (4.0, 60.0, 300.0, -600.0), (3.0, 50.0, -1000.0, 0.0))
 
 
-def fit_gain(frequency, gain):
-    """a0, p1_hz, p2_hz and z_hz of A(s) = a0 (1 + s/wz) / ((1 + s/wp1)(1 + s/wp2)).
+def gain_model(frequency, **opamp):
+    return model.opamp_gain({**{name: 0.0 for name in model.POLES + model.ZEROS}, **opamp}, frequency)
+
+
+def _opamp_values(parameters):
+    """Opamp parameters from log a0, log pole time constants and signed zero time constants (ns)."""
+    count = len(model.POLES)
+    values = {"a0": float(np.exp(parameters[0]))}
+    for name, log_tau in zip(model.POLES, parameters[1:1 + count]):
+        values[name] = float(1 / (2 * np.pi * np.exp(log_tau)))
+    for name, tau in zip(model.ZEROS, parameters[1 + count:]):
+        values[name] = float(1 / (2 * np.pi * tau * 1e-9)) if tau != 0 else 0.0
+    return values
+
+
+def gain_bands_of(opamp, frequency, gain, bands=GAIN_BANDS_HZ):
+    """Largest relative error |A_model/A - 1| of the fit in each band (low, high]."""
+    relative = np.abs(gain_model(frequency, **opamp) / gain - 1)
+    found = {}
+    for low, high in bands:
+        inside = (frequency > low * 1.001) & (frequency <= high * 1.001)
+        if not np.any(inside):
+            raise ValueError(f"the gain run holds no frequency between {low:g} and {high:g} Hz")
+        found[(low, high)] = float(relative[inside].max())
+    return found
+
+
+def fit_gain(frequency, gain, highest=GAIN_FIT_MAX_HZ):
+    """a0 and the four sections of A(s) = a0 prod (1 + s/wz_k) / (1 + s/wp_k) up to highest.
 
     Levenberg-Marquardt on the complex logarithm of the ratio of model and
     data, so that every frequency counts by its relative error in magnitude
-    and phase. The start takes a0 from the lowest frequency and p1 from the
-    3 dB point.
+    and phase. Each start places the poles at multiples of the 3 dB point,
+    and the start with the least squared error wins.
     """
     frequency = np.asarray(frequency, dtype=float)
     gain = np.asarray(gain)
-    if len(frequency) < 8:
-        raise ValueError("the gain fit needs at least 8 frequencies")
+    if len(frequency) < 16:
+        raise ValueError("the gain fit needs at least 16 frequencies")
+    if frequency[-1] < highest / 1.3:
+        raise ValueError(f"the gain run ends at {frequency[-1] / 1e6:.3g} MHz, below the "
+                         f"{highest / 1e6:g} MHz of the fit")
+    inside = frequency <= highest * 1.001
+    fitted_frequency, fitted_gain = frequency[inside], gain[inside]
     a0 = abs(gain[0])
     below = np.nonzero(np.abs(gain) < a0 / math.sqrt(2))[0]
     if len(below) == 0:
         raise ValueError("the gain does not fall by 3 dB within the sweep")
     p1 = frequency[below[0]]
-    p2 = 10 * p1
-    z = 30 * p1
+    count = len(model.POLES)
+    lower = np.concatenate([[-np.inf], np.full(count, math.log(1 / (2 * np.pi * GAIN_POLE_MAX_HZ))),
+                            np.full(count, -np.inf)])
 
-    parameters = np.log([a0, p1, p2, z])
-    error = _log_error(parameters, frequency, gain)
-    damping = 1e-3
-    for _ in range(100):
-        jacobian = np.empty((error.size, parameters.size))
-        for index in range(parameters.size):
-            step = np.zeros_like(parameters)
-            step[index] = 1e-6
-            jacobian[:, index] = (_log_error(parameters + step, frequency, gain) - error) / 1e-6
-        normal = jacobian.T @ jacobian
-        update = np.linalg.solve(normal + damping * np.diag(np.diag(normal)), -jacobian.T @ error)
-        trial = _log_error(parameters + update, frequency, gain)
-        if trial @ trial < error @ error:
-            parameters, error = parameters + update, trial
-            damping = max(damping / 10, 1e-12)
-            if np.max(np.abs(update)) < 1e-10:
-                break
-        else:
-            damping *= 10
-            if damping > 1e12:
-                break
+    def error_of(parameters):
+        with np.errstate(all="ignore"):
+            ratio = np.log(gain_model(fitted_frequency, **_opamp_values(parameters)) / fitted_gain)
+        return np.concatenate([ratio.real, ratio.imag])
 
-    a0, p1, p2, z = np.exp(parameters)
-    p1, p2 = sorted((p1, p2))
-    relative = np.abs(gain_model(frequency, a0, p1, p2, z) / gain - 1)
-    fitted = {"a0": a0, "p1_hz": p1, "p2_hz": p2, "z_hz": z}
+    best = None
+    for poles in GAIN_POLE_STARTS:
+        for zeros in GAIN_ZERO_STARTS:
+            start = np.concatenate([[math.log(a0)], [math.log(1 / (2 * np.pi * p1 * ratio)) for ratio in poles],
+                                    [1e9 / (2 * np.pi * p1 * ratio) if ratio else 0.0 for ratio in zeros]])
+            parameters, cost = _levenberg_marquardt(error_of, start, lower)
+            if np.isfinite(cost) and (best is None or cost < best[1]):
+                best = (parameters, cost)
+    if best is None:
+        raise ValueError("the gain fit does not converge from any start")
+
+    values = _opamp_values(best[0])
+    sections = sorted(zip((values[name] for name in model.POLES), (values[name] for name in model.ZEROS)))
+    fitted = {"a0": values["a0"]}
+    for (pole, zero), pole_name, zero_name in zip(sections, model.POLES, model.ZEROS):
+        fitted[pole_name], fitted[zero_name] = pole, zero
+    relative = np.abs(gain_model(fitted_frequency, **fitted) / fitted_gain - 1)
     return fitted, {"rms": float(np.sqrt(np.mean(relative**2))), "max": float(relative.max())}
 
 
@@ -412,7 +449,7 @@ def loop_response(values, frequency, rsource=100.0):
     """vq/vin of the model with the DAC held, from its half-circuit equations."""
     values = {**lumped({}), **values}
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
-    gain = gain_model(frequency, values["a0"], values["p1_hz"], values["p2_hz"], values["z_hz"])
+    gain = model.opamp_gain(values, frequency)
     one = np.ones_like(s)
 
     # Both currents are affine in vg and vx with vo = -A vg and a unit source
@@ -580,22 +617,38 @@ def path_resistance(path, current):
     return -1 / slope
 
 
+def _pulse_edges(times, level, middle, what):
+    plateau = float(np.mean(level[middle]))
+    if plateau <= 0:
+        raise ValueError(f"{what} has the wrong sign")
+    starts = crossings(times, level, plateau / 2, True)
+    ends = crossings(times, level, plateau / 2, False)
+    if len(starts) != 1 or len(ends) != 1:
+        raise ValueError(f"{what} crosses half its height {len(starts)} and {len(ends)} times")
+    return starts[0], ends[0], plateau
+
+
 def dac_pulses(table, resistance, codes):
     """Start, end and area (V s) of each differential DAC pulse.
 
-    The differential current into the virtual grounds, less its held level,
-    times the resistance of the held path is the equivalent DAC voltage that
-    the model applies through rdac. codes maps a clock edge index to the sign
-    of the pulse that it starts (-1 for up, +1 for dn).
+    The area is the differential current into the virtual grounds, less its
+    held level, times the resistance of the held path: the equivalent DAC
+    voltage that the model applies through rdac. Start and end are the
+    half-height crossings of the voltage at the DAC outputs, because the model
+    applies the pulse at that end of its own Rdac line, which brings the
+    line's delay. The current's crossings are kept for comparison. codes maps
+    a clock edge index to the sign of the pulse that it starts (-1 for up, +1
+    for dn).
     """
     edges, _ = clock_edges(table)
-    current = table.real("i(vvgp)") - table.real("i(vvgn)")
-    voltage = current * resistance
+    voltage = (table.real("i(vvgp)") - table.real("i(vvgn)")) * resistance
+    outputs = table.real("v(dacp)") - table.real("v(dacn)")
     quiet_edge = max(codes) + 1
     if quiet_edge + 1 >= len(edges):
         raise ValueError(f"{table.path}: the run ends before the held clock after the last pulse")
     quiet = (table.scale > edges[quiet_edge] + TS / 4) & (table.scale < edges[quiet_edge + 1] + TS / 4)
     held = np.trapezoid(voltage[quiet], table.scale[quiet]) / (np.ptp(table.scale[quiet]))
+    held_outputs = np.trapezoid(outputs[quiet], table.scale[quiet]) / (np.ptp(table.scale[quiet]))
 
     pulses = []
     for index, sign in codes.items():
@@ -603,17 +656,14 @@ def dac_pulses(table, resistance, codes):
         times = table.scale[window]
         level = (voltage[window] - held) * sign
         middle = (times > edges[index] + 0.65 * TS) & (times < edges[index] + 0.95 * TS)
-        plateau = float(np.mean(level[middle]))
-        if plateau <= 0:
-            raise ValueError(f"{table.path}: the pulse after edge {index} has the wrong sign")
-        starts = crossings(times, level, plateau / 2, True)
-        ends = crossings(times, level, plateau / 2, False)
-        if len(starts) != 1 or len(ends) != 1:
-            raise ValueError(f"{table.path}: the pulse after edge {index} crosses half its height "
-                             f"{len(starts)} and {len(ends)} times")
+        what = f"{table.path}: the pulse after edge {index}"
+        current_start, current_end, plateau = _pulse_edges(times, level, middle, what)
+        start, end, _ = _pulse_edges(times, (outputs[window] - held_outputs) * sign, middle, what + " at the DAC outputs")
         pulses.append({
-            "start": starts[0] - edges[index],
-            "end": ends[0] - edges[index],
+            "start": start - edges[index],
+            "end": end - edges[index],
+            "current_start": current_start - edges[index],
+            "current_end": current_end - edges[index],
             "area": float(np.trapezoid(level, times)),
             "plateau": plateau,
         })
@@ -696,6 +746,7 @@ DAC_CODES = {1: -1, 2: 1, 3: -1, 4: 1, 6: -1}
 
 def characterise(folder):
     network_runs = [read_network(folder / name) for name in ("network_vg.txt", "network_vo.txt", "network_in.txt")]
+    network_runs.append(read_network(folder / "network_dac.txt", dac=True))
     in_band = [below(run, LUMPED_FIT_MAX_HZ) for run in network_runs]
     start, lumped_error = fit_network(in_band)
     wide_runs = [below(run, NETWORK_FIT_MAX_HZ) for run in network_runs]
@@ -712,6 +763,7 @@ def characterise(folder):
 
     frequency, gain = read_gain(folder / "gain.txt")
     opamp, gain_error = fit_gain(frequency, gain)
+    gain_bands = gain_bands_of(opamp, frequency, gain)
 
     frequency, output_noise, response = read_noise(folder / "noise.txt", folder / "noise_gain.txt")
     noise = input_noise(frequency, output_noise, response)
@@ -753,13 +805,14 @@ def characterise(folder):
         "network_sweep_error_max_pct": 100 * sweep_error,
         "gain_error_rms_pct": 100 * gain_error["rms"],
         "gain_error_max_pct": 100 * gain_error["max"],
-        "gain_error_max_300mhz_pct": 100 * float(np.max(np.abs(
-            gain_model(frequency[frequency <= 300e6], **opamp) / gain[frequency <= 300e6] - 1))),
+        **{f"gain_error_{high / 1e6:g}mhz_pct": 100 * value for (_, high), value in gain_bands.items()},
         "noise_nv_rthz": 1e9 * math.sqrt(noise),
         "noise_dbfs": 10 * math.log10(noise * BAND_HZ / FULL_SCALE_POWER),
         "comp_trip_mv": 1e3 * (offset["trip_up"] - offset["trip_dn"]) / 2,
         "dac_path_ohm": resistance,
         "dac_area_spread_pct": 100 * np.ptp(areas) / np.mean(areas),
+        "dac_current_start_ns": 1e9 * float(np.mean([pulse["current_start"] for pulse in pulses])),
+        "dac_current_end_ns": 1e9 * float(np.mean([pulse["current_end"] for pulse in pulses])),
         "transistor_resonance": 0 if measured is None else 1,
     }
     if measured is not None:

@@ -171,8 +171,7 @@ def characterised(args, corner):
     return folder, read_figures(folder / "command.log")
 
 
-def run_corner(args, corner, pool):
-    folder, figures = characterised(args, corner)
+def submit_corner(args, corner, folder, pool):
     root = Path.cwd()
     plan = record_plan(args.tones, args.phases, args.clocks)
     jobs = []
@@ -181,7 +180,10 @@ def run_corner(args, corner, pool):
         deck = record_deck(root, (folder / "header.spice").resolve(), (folder / "cells.spice").resolve(), record,
                            args.clocks, args.settle)
         jobs.append(pool.submit(run_transistor, record_folder, deck))
+    return plan, jobs
 
+
+def collect_corner(args, corner, folder, figures, plan, jobs):
     edges = octave_edges(args.clocks)
     records = []
     for index, (record, job) in enumerate(zip(plan, jobs)):
@@ -203,7 +205,7 @@ def run_corner(args, corner, pool):
         records.append(row)
 
     done = [row for row in records if "error" not in row]
-    result = {"corner": corner, "figures": {name: figures[name] for name in NETWORK_BANDS if name in figures},
+    result = {"corner": corner, "figures": figures,
               "records": records, "octave_edges_hz": edges}
     if done:
         result["transistor"] = summary([row["transistor_sndr_db"] for row in done])
@@ -298,8 +300,14 @@ def write_doc(path, record):
 def run(args):
     started = time.monotonic()
     commit, dirty = source()
+    # Every corner is characterised before the first record starts, so no more
+    # than the workers' count of simulations run at once.
+    characterisations = {corner: characterised(args, corner) for corner in args.corners}
     with ThreadPoolExecutor(max_workers=args.workers) as pool:
-        results = {corner: run_corner(args, corner, pool) for corner in args.corners}
+        submitted = {corner: submit_corner(args, corner, characterisations[corner][0], pool)
+                     for corner in args.corners}
+        results = {corner: collect_corner(args, corner, *characterisations[corner], *submitted[corner])
+                   for corner in args.corners}
     record = {
         "command": args.command_text,
         "commit": commit,

@@ -19,6 +19,9 @@ SOURCES = [ROOT / "model" / "ctdsm_model.sv", ROOT / "model" / "model_tb.sv"]
 # those of one half, voltages are differential. cm_in to cm3 sit at the
 # midpoints of Rin, Rdac, R1, R2 and R3. c3s and c2s are the switched parts of
 # C3 and C2 (included in c3 and c2), each behind its switch resistance r3s or r2s.
+# The opamp is a0 times four sections (1 + s/wz)/(1 + s/wp). A pole at 0 leaves
+# its section out, a zero at 0 is no zero, and a negative zero lies in the right
+# half plane.
 PARAMETERS = {
     "ts": ("s", "positive"),
     "rin": ("Ohm", "positive"),
@@ -43,7 +46,12 @@ PARAMETERS = {
     "a0": ("V/V", "positive"),
     "p1_hz": ("Hz", "positive"),
     "p2_hz": ("Hz", "not negative"),
-    "z_hz": ("Hz", "not negative"),
+    "p3_hz": ("Hz", "not negative"),
+    "p4_hz": ("Hz", "not negative"),
+    "z1_hz": ("Hz", "any"),
+    "z2_hz": ("Hz", "any"),
+    "z3_hz": ("Hz", "any"),
+    "z4_hz": ("Hz", "any"),
     "noise_v2_hz": ("V^2/Hz", "not negative"),
     "vth": ("V", "not negative"),
     "comp_offset": ("V", "any"),
@@ -52,6 +60,8 @@ PARAMETERS = {
     "dac_start": ("s", "not negative"),
     "dac_end": ("s", "positive"),
 }
+POLES = ("p1_hz", "p2_hz", "p3_hz", "p4_hz")
+ZEROS = ("z1_hz", "z2_hz", "z3_hz", "z4_hz")
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 
 FULL_SCALE = 0.6  # V, differential peak at the input for a mean code of 1
@@ -80,6 +90,20 @@ def _check_values(values, where):
         raise ValueError(f"{where}: c3s and c2s must not exceed c3 and c2")
     if not values["dac_start"] < values["dac_end"] <= 2 * values["ts"]:
         raise ValueError(f"{where}: the DAC pulse must satisfy dac_start < dac_end <= 2 ts")
+    for pole, zero in zip(POLES, ZEROS):
+        if values[zero] != 0 and values[pole] == 0:
+            raise ValueError(f"{where}: {zero} needs {pole}")
+
+
+def opamp_gain(values, frequency):
+    """A(j 2 pi f) of the model's opamp, a0 times its sections (1 + s/wz)/(1 + s/wp)."""
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    gain = values["a0"] * np.ones_like(s)
+    for pole, zero in zip(POLES, ZEROS):
+        if values[pole]:
+            gain = gain * (1 + (s / (2 * np.pi * values[zero]) if values[zero] else 0)) / (
+                1 + s / (2 * np.pi * values[pole]))
+    return gain
 
 
 def read_params(path):
@@ -142,7 +166,12 @@ def plan_values():
         "a0": 1000.0,
         "p1_hz": 300e3,
         "p2_hz": 1e9,
-        "z_hz": 0.0,
+        "p3_hz": 0.0,
+        "p4_hz": 0.0,
+        "z1_hz": 0.0,
+        "z2_hz": 0.0,
+        "z3_hz": 0.0,
+        "z4_hz": 0.0,
         "noise_v2_hz": 150e-9**2,
         "vth": 0.1,
         "comp_offset": 0.0,

@@ -28,23 +28,21 @@ RC_CORNER = re.compile(r"^\.param\s+rc_corner\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 # OPAMP BANDWIDTH
 def opamp_gain(values, frequency):
-    """|A(j 2 pi f)| of the model's opamp, A(s) = a0 (1 + s/wz) / ((1 + s/wp1)(1 + s/wp2))."""
-    s = 2j * np.pi * np.asarray(frequency, dtype=float)
-    zero = 1 + (s / (2 * np.pi * values["z_hz"]) if values["z_hz"] else 0)
-    poles = (1 + s / (2 * np.pi * values["p1_hz"])) * (1 + (s / (2 * np.pi * values["p2_hz"]) if values["p2_hz"] else 0))
-    return np.abs(values["a0"] * zero / poles)
+    """|A(j 2 pi f)| of the model's opamp."""
+    return np.abs(model.opamp_gain(values, frequency))
 
 
 def _check_opamp(values):
-    missing = [name for name in ("a0", "p1_hz", "p2_hz", "z_hz") if name not in values]
+    names = ("a0", *model.POLES, *model.ZEROS)
+    missing = [name for name in names if name not in values]
     if missing:
         raise ValueError(f"the opamp's {', '.join(missing)} missing")
-    for name in ("a0", "p1_hz", "p2_hz", "z_hz"):
+    for name in names:
         value = values[name]
         if not isinstance(value, (int, float)) or not math.isfinite(value):
             raise ValueError(f"{name} = {value!r} is not a finite number")
-    if not values["a0"] > 0 or not values["p1_hz"] > 0 or values["p2_hz"] < 0 or values["z_hz"] < 0:
-        raise ValueError("a0 and p1_hz must be positive, p2_hz and z_hz not negative")
+    if not values["a0"] > 0 or not values["p1_hz"] > 0 or any(values[name] < 0 for name in model.POLES):
+        raise ValueError("a0 and p1_hz must be positive and no pole negative")
 
 
 def unity_frequency(values, low=1.0, high=1e13):
@@ -66,12 +64,12 @@ def unity_frequency(values, low=1.0, high=1e13):
 
 
 def scale_to_unity(values, target_hz):
-    """values with p1_hz, p2_hz and z_hz scaled by one factor so that |A| = 1 at target_hz, and the factor."""
+    """values with every pole and zero of the opamp scaled by one factor so that |A| = 1 at target_hz, and the factor."""
     if not isinstance(target_hz, (int, float)) or not math.isfinite(target_hz) or target_hz <= 0:
         raise ValueError(f"a unity-gain frequency of {target_hz!r} Hz would need negative or zero pole frequencies")
     factor = target_hz / unity_frequency(values)
     scaled = dict(values)
-    for name in ("p1_hz", "p2_hz", "z_hz"):
+    for name in (*model.POLES, *model.ZEROS):
         scaled[name] = values[name] * factor
     return scaled, factor
 
@@ -310,7 +308,7 @@ def ugb_point(args, slots, base, target_mhz):
         values = model.read_params(base["params"])
         scaled, factor = scale_to_unity(values, target_mhz * 1e6)
         params = folder / "model.params"
-        model.write_params(params, scaled, f"{base['corner']} parameters with p1_hz, p2_hz and z_hz scaled by "
+        model.write_params(params, scaled, f"{base['corner']} parameters with every opamp pole and zero scaled by "
                                            f"{factor:.6g} for |A| = 1 at {target_mhz} MHz")
     except ValueError as error:
         return {"ugb_mhz": target_mhz, "error": str(error)}
@@ -398,7 +396,7 @@ def write_doc(path, record):
         "the table's is characterised again (`python -m ctdsm.characterise --code N`) with the corner's own "
         "header and extracted netlist, so the network, opamp, noise, comparator and DAC figures are all those "
         "of that code. The table code's point is the level sweep's -3 dBFS run.",
-        "- Opamp bandwidth (tt only): p1_hz, p2_hz and z_hz of the tt parameters are scaled by one factor so "
+        "- Opamp bandwidth (tt only): every pole and zero of the tt opamp is scaled by one factor so "
         f"that |A(j2πf)| = 1 falls at the given frequency, at {SWEEP_LEVEL_DBFS:g} dBFS. The characterised "
         "network and every other parameter stay as they are.",
         "",
