@@ -434,6 +434,10 @@ module ctdsm_model (
     vx = x[1];
     vo = opamp_output(vg);
     vq = -vo;
+    // An unstable opamp or network grows without bound. It must end the run,
+    // because a NaN compares false and would read as a stream of zero codes.
+    if (!(vq > -1.0e3 && vq < 1.0e3))
+      $fatal(1, "ctdsm_model: vq = %g V at %0.3f ns; the network or the opamp is unstable", vq, now * 1.0e9);
 
     source_last = source_now;
     step_start = now;

@@ -338,3 +338,33 @@ def test_calibration_refuses_a_far_fit():
     off = {**RESONATOR, "c3": RESONATOR["c3"] * 1.2, "c2": RESONATOR["c2"] * 1.2}
     with pytest.raises(ValueError, match="more than"):
         characterise.calibrate_resonance(off, RESONANCE_SWEEP, target)
+
+
+# RDAC LINE
+
+def test_rdac_line_delays_the_dac_current_by_rc_over_six():
+    values = {**WIDE, "cm_dac": 200e-15}
+    frequency = np.array([1e5, 2e5])
+    run = characterise.network_response(values, frequency, "vdac")
+    transfer = -run["ig"] / run["vdac"]
+    delay = -np.angle(transfer) / (2 * np.pi * frequency)
+    assert delay == pytest.approx(np.full(2, values["rdac"] * 200e-15 / 6), rel=1e-3)
+    assert abs(transfer[0]) == pytest.approx(1 / values["rdac"], rel=1e-3)
+
+
+def test_dac_run_reads_the_dac_outputs(generated):
+    run = characterise.network_response(WIDE, FREQUENCY, "vdac")
+    path = generated / "charact_network_dac.txt"
+    columns = {"frequency": run["frequency"]}
+    for node, key in (("inp", "vin"), ("vgp", "vg"), ("xcore.vxp", "vx"), ("vop", "vo"), ("dacp", "vdac")):
+        columns[f"v({node})"] = run[key]
+        columns[f"v({node[:-1]}n)"] = -run[key]
+    columns["i(vdrvgp)"] = -run["ig"]
+    columns["i(vdrvgn)"] = run["ig"]
+    wrdata.write(path, columns)
+    read = characterise.read_network(path, dac=True)
+    assert np.allclose(read["vdac"], run["vdac"]) and np.allclose(read["ig"], run["ig"])
+    del columns["v(dacn)"]
+    wrdata.write(path, columns)
+    with pytest.raises(wrdata.DataError):
+        characterise.read_network(path, dac=True)

@@ -304,3 +304,38 @@ def test_run_command_fails_on_bad_params(generated, plan, run_cli, tmp_path):
     assert result.returncode == 1
     assert "unknown name c4" in result.stderr
     assert "sndr_db" not in result.stdout
+
+
+def test_opamp_sections_that_cancel_change_nothing(generated, tmp_path):
+    values = model.plan_values()
+    frequency = model.coherent_frequency(2048)
+    traces = {}
+    variants = {
+        "two": values,
+        "cancelled": dict(values, p3_hz=20e6, z3_hz=20e6, p4_hz=300e6, z4_hz=300e6),
+        "doublet": dict(values, p3_hz=2e6, z3_hz=6e6),
+        "right_half_plane": dict(values, p3_hz=2e9, z3_hz=-2e9),
+    }
+    for name, variant in variants.items():
+        path = generated / f"model_opamp_{name}.txt"
+        model.write_params(path, variant, name)
+        model.run(path, tmp_path / name, 200, amplitude=0.3, frequency=frequency, noise=False, trace=True)
+        traces[name] = model.read_trace(tmp_path / name)["vq"]
+    assert np.max(np.abs(traces["cancelled"] - traces["two"])) < 1e-6
+    assert np.max(np.abs(traces["doublet"] - traces["two"])) > 1e-3
+    # an all-pass section delays vo, so vq moves
+    assert np.max(np.abs(traces["right_half_plane"] - traces["two"])) > 1e-3
+
+
+def test_unstable_opamp_ends_the_run(generated, tmp_path):
+    # a 20 MHz all-pass section inside a 300 MHz loop
+    path = generated / "model_opamp_unstable.txt"
+    model.write_params(path, dict(model.plan_values(), p3_hz=20e6, z3_hz=-20e6), "unstable")
+    with pytest.raises(ValueError, match="unstable"):
+        model.run(path, tmp_path, 200, amplitude=0.3, frequency=model.coherent_frequency(2048), noise=False)
+
+
+def test_zero_without_its_pole_is_refused(generated, tmp_path):
+    path = generated / "model_opamp_lonely_zero.txt"
+    with pytest.raises(ValueError, match="z3_hz needs p3_hz"):
+        model.write_params(path, dict(model.plan_values(), z3_hz=10e6), "zero without pole")

@@ -24,6 +24,11 @@ LAST_OCTAVE_HZ = 32e6
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 NETWORK_BANDS = ["network_error_1mhz_pct", "network_error_8mhz_pct", "network_error_32mhz_pct",
                  "network_error_64mhz_pct", "network_lumped_error_max_pct"]
+GAIN_BANDS = {"gain_error_1mhz_pct": "up to 1 MHz", "gain_error_8mhz_pct": "1 to 8 MHz",
+              "gain_error_64mhz_pct": "8 to 64 MHz", "gain_error_300mhz_pct": "64 to 300 MHz",
+              "gain_error_1000mhz_pct": "300 MHz to 1 GHz"}
+BENCH_FIGURES = {"sndr_db": "lowest of three tones", "sndr_150_db": "near 150 kHz", "sndr_250_db": "near 250 kHz",
+                 "sndr_350_db": "near 350 kHz"}
 
 
 # RECORDS
@@ -205,8 +210,9 @@ def collect_corner(args, corner, folder, figures, plan, jobs):
         records.append(row)
 
     done = [row for row in records if "error" not in row]
-    result = {"corner": corner, "figures": figures,
-              "records": records, "octave_edges_hz": edges}
+    params = model.read_params(folder / "model.params")
+    result = {"corner": corner, "figures": figures, "records": records, "octave_edges_hz": edges,
+              "timing": {name: params[name] for name in ("dac_start", "dac_end", "dac_volts", "comp_delay")}}
     if done:
         result["transistor"] = summary([row["transistor_sndr_db"] for row in done])
         result["model"] = summary([row["model_sndr_db"] for row in done])
@@ -290,6 +296,23 @@ def write_doc(path, record):
             for name in NETWORK_BANDS:
                 if name in figures:
                     text.append(f"| {labels[name]} | {figures[name]:.2f} |")
+            text.append("")
+        gains = [name for name in GAIN_BANDS if name in figures]
+        if gains:
+            text += ["The opamp's A(s), four sections fitted up to 1 GHz, leaves these errors |A_model/A - 1|, "
+                     "the largest in each band:", "", "| Band | Largest error (%) |", "|---|---|"]
+            text += [f"| {GAIN_BANDS[name]} | {figures[name]:.2f} |" for name in gains]
+            text.append("")
+        timing = result.get("timing")
+        if timing:
+            text += [f"The model's DAC pulse runs from {1e9 * timing['dac_start']:.3f} ns to "
+                     f"{1e9 * timing['dac_end']:.3f} ns after the deciding edge at {timing['dac_volts']:.4f} V, "
+                     f"and the comparator's delay at 10 mV overdrive is {1e9 * timing['comp_delay']:.3f} ns.", ""]
+        bench = [name for name in BENCH_FIGURES if name in figures]
+        if bench:
+            text += ["The model bench at this corner (16384 clocks a tone, noise on) reads:", "",
+                     "| Tone | SNDR (dB) |", "|---|---|"]
+            text += [f"| {BENCH_FIGURES[name]} | {figures[name]:.2f} |" for name in bench]
             text.append("")
         failed = [f"- record {index}: {row['error']}" for index, row in enumerate(result["records"]) if "error" in row]
         if failed:

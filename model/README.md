@@ -1,6 +1,6 @@
 # Real-number model
 
-`ctdsm_model.sv` models the modulator with real numbers for Icarus Verilog (`iverilog -g2012`). It solves the half-circuit of the resonator around an opamp with a measured gain A(s), with each resistor's distributed capacitance at its midpoint and the switched part of each bank behind its switch resistance, decides up and dn at each rising clock edge from vq with the comparator's offset, and feeds back the DAC pulse with its measured start, end and level. Input-referred white noise is added to the source voltage. `model_tb.sv` runs it on a DC level followed by a sine and writes the codes.
+`ctdsm_model.sv` models the modulator with real numbers for Icarus Verilog (`iverilog -g2012`). It solves the half-circuit of the resonator around an opamp with a measured gain A(s) of four sections, with each resistor as an RC line and the switched part of each bank behind its switch resistance, decides up and dn at each rising clock edge from vq with the comparator's offset, and feeds back the DAC pulse with the start, end and level measured at the DAC outputs. Input-referred white noise is added to the source voltage. `model_tb.sv` runs it on a DC level followed by a sine and writes the codes.
 
 ## Ports
 
@@ -30,7 +30,10 @@ The parameter file holds one `name value` pair a line in SI units, with `#` comm
 
 ## Notes
 
-- The network has eleven states: vg, vx, the opamp's two, the midpoints of Rin, Rdac, R1, R2 and R3, and the voltages across the switched parts of C3 and C2. A midpoint with no capacitance is no node, and a bank with c3s or c2s at zero is the lumped capacitor, so a parameter file of the lumped network gives exactly the codes of the lumped model.
+- The network has thirteen states: vg, vx, the opamp's four sections, the midpoints of Rin, Rdac, R1, R2 and R3, and the voltages across the switched parts of C3 and C2. A midpoint with no capacitance is no node, and a bank with c3s or c2s at zero is the lumped capacitor, so a parameter file of the lumped network gives exactly the codes of the lumped model.
+- The opamp is vo = -A(s) vg with A(s) = a0 (1 + s/wz1)/(1 + s/wp1) ... (1 + s/wz4)/(1 + s/wp4), run as a chain of first-order sections. A pole at 0 leaves its section out, a zero at 0 is no zero, and a negative zero lies in the right half plane. A section with a zero passes wp/wz of its input at once, so vo can follow vg without delay, and the node equations carry that share.
+- Each resistor's capacitance cm_in to cm3 is that of the whole line. It is split 1/6 at each end and 2/3 at the midpoint (Simpson's rule), which gives both the line's end admittance and its delay from end to end, RC/6. The end of Rin at the input pin sits behind the source and is left out.
+- The DAC pulse's start and end are the half-height crossings of the voltage at the DAC outputs. The model applies the pulse there, at the far end of its own Rdac line, so the line's delay is counted once.
 - The network is discretised exactly for inputs held over a step, so the model is stable for any opamp, and a 2 GHz loaded opamp costs no more time than a slow one. The grid restarts at every rising edge, and vq is decided exactly on the edge.
 - The DAC voltage of a step is its mean over the step, so the pulse area is exact whatever the step and wherever the pulse starts.
 - The noise is one Gaussian sample a step with variance noise_v2_hz/(2 step), which gives the one-sided density noise_v2_hz.
