@@ -161,3 +161,31 @@ Each entry is a failure met while building, with its cause and the fix taken.
 - Failure: to shorten the fault stage of CI, the function deck was made to stop once |vq| passed 0.9 V after the 16 settling clocks, which with the DAC outputs swapped (`swapped_polarity`) ended the run at about 250 ns. The clean-clone CI run of 8ff19e0 then failed its fault check with "no item of spec:function_tt went from pass to fail".
 - Cause: signoff counts a run that gives no figure as not measured, not as a failed row, so a planted fault must be caught by a figure over the limit.
 - Fix: the monitor was taken out again, and the fault reruns the whole function deck, as in the clean-clone CI run of df08d6f, where the fault check passed.
+
+## Model step update as a loop
+- Failure: the first real-number model updated its states with a loop over the rows and columns of the discrete system, and a 16384-clock tone took several times longer than the same update written out.
+- Cause: Icarus interprets the loop body on every pass, while a written-out sum is compiled into one expression.
+- Fix: the update is spelled out row by row through macros (`STEP_ROW`), and the loops stay only where the network is built and discretised, which happens once a run and at a late clock edge.
+
+## Arrays as task arguments in Icarus
+- Failure: a task that takes the state and returns the slope of the network as unpacked real arrays does not compile in Icarus Verilog ("Subroutine ports with unpacked dimensions are not yet supported").
+- Fix: the task reads the module array `probe` and writes the module array `rate`, and the columns of the network are built by probing one unit state at a time.
+
+## Wide network fit stuck at zero capacitance
+- Failure: the fit of the network up to 64 MHz, started from the lumped fit with every midpoint capacitance at zero, left them at zero and stopped with a large error above 8 MHz.
+- Cause: the capacitances are bounded at zero, and the Levenberg-Marquardt step that starts on the bound is clipped back to it for every element that the first step wants to move the wrong way.
+- Fix: every midpoint starts at 10 fF and each switched bank part at a tenth of its bank, from three switch resistances each, and the start with the least squared error wins. A capacitance can still end at zero (cm1 did at tt in one fit), which is then a result of the fit, not of its start.
+
+## DAC line delay counted twice
+- Failure: with the network fitted up to 64 MHz the model bench read 61.6 dB at tt against a transistor mean of 64.6 dB, and the model's code spectrum lay 4.0 and 5.5 dB above the transistors' in 2 to 4 and 4 to 8 MHz. A closed-loop transistor run with vq saved showed the model's vq falling about 0.5 ns later under each DAC pulse and reading 49 mV higher at the next edge, while the runs agreed to 1 mV before the first pulse.
+- Cause: the DAC pulse was timed from the current at the far end of Rdac in the DAC deck, which holds the line's delay, and the model then drove that pulse through its own Rdac line. The line had all of its capacitance at the midpoint, and the fit chose that capacitance from the admittance seen at vg, the only one that the network runs measured. A single midpoint capacitance that matches the end admittance delays the current from end to end by RC/4, where the distributed line gives RC/6, so the fit could not make both right. The extra delay in the feedback path made the model's loop more aggressive above the band.
+- Fix: a fourth network run drives the DAC outputs with vg held, so the fit sees Rdac's transfer, each resistor line is split 1/6, 2/3, 1/6 (Simpson's rule), and the DAC pulse is timed at the DAC outputs. At tt the pulse in the closed-loop run then starts 8.188 ns and ends 15.996 ns after its edge, against the model's 8.189 and 15.997 ns, the codes of the closed-loop check agree for 37 clocks instead of 11, and the model bench reads 64.6 dB (`signoff sim signoff/ctdsm.toml model --corner tt`, model with the extracted core's characterisation).
+
+## Linearised opamp fit with unstable poles
+- Failure: a linearised rational fit (Sanathanan-Koerner) of the loaded gain up to 1 GHz gave 3 to 5 % error with three poles, but one of its poles lay in the right half plane, and higher orders gave more.
+- Cause: the linearised fit has no constraint on the sign of a pole.
+- Fix: the gain is fitted as a0 times four sections (1 + s/wz)/(1 + s/wp) by Levenberg-Marquardt on the logarithms of the pole time constants, so every pole stays in the left half plane, with zeros free in sign and nine starts. At tt it leaves 0.06 % below 1 MHz, 0.21 % to 8 MHz, 0.72 % to 64 MHz, 1.25 % to 300 MHz and 6.3 % to 1 GHz.
+
+## Long records over the simulation count
+- Failure: `make long` characterised each corner while the records of the corner before were already running, so the characterisation's two decks ran on top of the workers' records.
+- Fix: every corner is characterised before the first record starts.
