@@ -230,6 +230,7 @@ def test_dac_pulse_area_start_and_end(generated):
     assert result["dac_start"] == pytest.approx(8.1e-9, abs=10e-12)
     assert result["dac_end"] == pytest.approx(15.9e-9, abs=10e-12)
     assert pulses[0]["current_start"] == pytest.approx(8.4e-9, abs=10e-12)
+    assert pulses[0]["current_area"] == pytest.approx(pulses[0]["area"], rel=1e-3)
     assert pulses[1]["current_end"] == pytest.approx(16.2e-9, abs=10e-12)
     assert result["dac_volts"] == pytest.approx(1.2, rel=2e-3)
     assert result["dac_volts"] * (result["dac_end"] - result["dac_start"]) == pytest.approx(pulses[0]["area"], rel=1e-3)

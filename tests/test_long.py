@@ -89,3 +89,17 @@ def test_write_doc_says_its_generator_and_the_means(tmp_path):
     assert "| 1 | 687.5 | 0 | failed |" in text
     assert "- record 1: ngspice failed" in text
     assert "| 32 to 64 MHz | 1.30 |" in text
+
+
+def test_reused_record_needs_the_same_deck_and_a_clean_log(tmp_path):
+    folder = tmp_path / "record_0"
+    assert long.reused_record(folder, "deck") is None
+    folder.mkdir()
+    (folder / "long.sp").write_text("deck")
+    assert long.reused_record(folder, "deck") is None
+    (folder / "long.txt").write_text("time v(clk)\n")
+    (folder / "long.log").write_text("done\n")
+    assert long.reused_record(folder, "deck") == 0.0
+    assert long.reused_record(folder, "other deck") is None
+    (folder / "long.log").write_text("Error: timestep too small\n")
+    assert long.reused_record(folder, "deck") is None

@@ -629,16 +629,15 @@ def _pulse_edges(times, level, middle, what):
 
 
 def dac_pulses(table, resistance, codes):
-    """Start, end and area (V s) of each differential DAC pulse.
+    """Start, end and area (V s) of each differential DAC pulse at the DAC outputs.
 
-    The area is the differential current into the virtual grounds, less its
-    held level, times the resistance of the held path: the equivalent DAC
-    voltage that the model applies through rdac. Start and end are the
-    half-height crossings of the voltage at the DAC outputs, because the model
-    applies the pulse at that end of its own Rdac line, which brings the
-    line's delay. The current's crossings are kept for comparison. codes maps
-    a clock edge index to the sign of the pulse that it starts (-1 for up, +1
-    for dn).
+    The model drives the pulse into its own Rdac line at the DAC outputs, so
+    its start, end and area are those of the output voltage, less its held
+    level. The line brings its delay, and the DAC's switches sit outside the
+    fitted rdac. The current into the virtual grounds times the resistance of
+    the held path is kept for comparison: its crossings (current_start,
+    current_end) and its area (current_area). codes maps a clock edge index to
+    the sign of the pulse that it starts (-1 for up, +1 for dn).
     """
     edges, _ = clock_edges(table)
     voltage = (table.real("i(vvgp)") - table.real("i(vvgn)")) * resistance
@@ -657,15 +656,17 @@ def dac_pulses(table, resistance, codes):
         level = (voltage[window] - held) * sign
         middle = (times > edges[index] + 0.65 * TS) & (times < edges[index] + 0.95 * TS)
         what = f"{table.path}: the pulse after edge {index}"
-        current_start, current_end, plateau = _pulse_edges(times, level, middle, what)
-        start, end, _ = _pulse_edges(times, (outputs[window] - held_outputs) * sign, middle, what + " at the DAC outputs")
+        output_level = (outputs[window] - held_outputs) * sign
+        current_start, current_end, _ = _pulse_edges(times, level, middle, what)
+        start, end, plateau = _pulse_edges(times, output_level, middle, what + " at the DAC outputs")
         pulses.append({
             "start": start - edges[index],
             "end": end - edges[index],
+            "area": float(np.trapezoid(output_level, times)),
+            "plateau": plateau,
             "current_start": current_start - edges[index],
             "current_end": current_end - edges[index],
-            "area": float(np.trapezoid(level, times)),
-            "plateau": plateau,
+            "current_area": float(np.trapezoid(level, times)),
         })
     return pulses
 
@@ -811,6 +812,7 @@ def characterise(folder):
         "comp_trip_mv": 1e3 * (offset["trip_up"] - offset["trip_dn"]) / 2,
         "dac_path_ohm": resistance,
         "dac_area_spread_pct": 100 * np.ptp(areas) / np.mean(areas),
+        "dac_current_area_pct": 100 * (np.mean([pulse["current_area"] for pulse in pulses]) / np.mean(areas) - 1),
         "dac_current_start_ns": 1e9 * float(np.mean([pulse["current_start"] for pulse in pulses])),
         "dac_current_end_ns": 1e9 * float(np.mean([pulse["current_end"] for pulse in pulses])),
         "transistor_resonance": 0 if measured is None else 1,

@@ -95,6 +95,19 @@ def run_transistor(folder, deck):
     return (time.monotonic() - started) / 60
 
 
+def reused_record(folder, deck):
+    """Minutes of the record that folder already holds for exactly this deck, or None if it holds none."""
+    folder = Path(folder)
+    try:
+        same = (folder / "long.sp").read_text() == deck and (folder / "long.txt").is_file()
+        log = (folder / "long.log").read_text(errors="replace") if same else ""
+    except OSError:
+        return None
+    if not same or any("error" in line.lower() for line in log.splitlines()):
+        return None
+    return 0.0
+
+
 def run_model(folder, params, record, clocks, settle):
     # The model's edge k lies at (k + 1/2) ts and the deck's at k ts, so the
     # model's sine starts half a clock later with the same phase.
@@ -184,7 +197,11 @@ def submit_corner(args, corner, folder, pool):
         record_folder = Path(args.scratch) / corner / f"record_{index}"
         deck = record_deck(root, (folder / "header.spice").resolve(), (folder / "cells.spice").resolve(), record,
                            args.clocks, args.settle)
-        jobs.append(pool.submit(run_transistor, record_folder, deck))
+        reused = reused_record(record_folder, deck) if args.reuse_records else None
+        if reused is not None:
+            jobs.append(pool.submit(lambda: None))
+        else:
+            jobs.append(pool.submit(run_transistor, record_folder, deck))
     return plan, jobs
 
 
@@ -255,6 +272,9 @@ def write_doc(path, record):
         "record's coherent tone.",
         "",
     ]
+    if any(row.get("minutes", 0) is None for result in corners.values() for row in result["records"]):
+        text += ["A record marked reused was read again from an earlier run of exactly the same deck (stimulus, "
+                 "corner header and netlists), and only its model side ran again.", ""]
     for corner, result in corners.items():
         text += [f"## {corner}", "", "| Record | Tone (kHz) | Phase (deg) | Transistors (dB) | Model (dB) | "
                  "Difference (dB) | Codes that differ (%) | Minutes |", "|---|---|---|---|---|---|---|---|"]
@@ -266,7 +286,7 @@ def write_doc(path, record):
             text.append(f"| {index} | {row['frequency'] / 1e3:.1f} | {row['phase_deg']:g} | "
                         f"{row['transistor_sndr_db']:.2f} | {row['model_sndr_db']:.2f} | "
                         f"{row['transistor_sndr_db'] - row['model_sndr_db']:+.2f} | {row['code_mismatch_pct']:.1f} | "
-                        f"{row['minutes']:.0f} |")
+                        f"{'reused' if row['minutes'] is None else format(row['minutes'], '.0f')} |")
         text.append("")
         if "transistor" in result:
             transistor, modelled = result["transistor"], result["model"]
@@ -369,6 +389,8 @@ def parser():
     p.add_argument("--json", default="build/long/long.json")
     p.add_argument("--out", default="doc/long.md")
     p.add_argument("--rewrite", action="store_true", help="write the note again from the JSON, running nothing")
+    p.add_argument("--reuse-records", action="store_true",
+                   help="read again a transistor record whose folder holds the same deck, and rerun only the model")
     return p
 
 
