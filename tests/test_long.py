@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from ctdsm import TS, long, model, spectrum
+from ctdsm import TS, long, model, spectrum, wrdata
 
 
 def sine_codes(frequency, clocks, amplitude=0.5, phase=0.0):
@@ -103,3 +103,39 @@ def test_reused_record_needs_the_same_deck_and_a_clean_log(tmp_path):
     assert long.reused_record(folder, "other deck") is None
     (folder / "long.log").write_text("Error: timestep too small\n")
     assert long.reused_record(folder, "deck") is None
+
+
+def loop_run(path, start=8.2e-9, end=16.0e-9, delay=0.6e-9, drop=()):
+    # up decided at edges 1 and 3, the DAC pulse between start and end after each
+    time_axis = np.arange(0, 6 * TS, 10e-12)
+    clock = np.where((time_axis % TS) < TS / 2, 1.8, 0.0)
+    up = np.zeros_like(time_axis)
+    dac = np.zeros_like(time_axis)
+    for edge in (1, 3):
+        up[(time_axis > edge * TS + delay) & (time_axis < (edge + 1) * TS + delay)] = 1.8
+        dac[(time_axis > edge * TS + start) & (time_axis < edge * TS + end)] = -1.2
+    vq = np.full_like(time_axis, 0.05)
+    columns = {"time": time_axis, "v(clk)": clock, "v(up)": up, "v(dn)": np.zeros_like(time_axis),
+               "v(vdds)": np.full_like(time_axis, 1.8), "v(xdut.dacp)": 0.9 + dac / 2, "v(xdut.dacn)": 0.9 - dac / 2,
+               "v(xdut.vop)": 0.9 - vq / 2, "v(xdut.von)": 0.9 + vq / 2}
+    for name in drop:
+        del columns[name]
+    wrdata.write(path, columns)
+    return wrdata.read(path)
+
+
+def test_loop_timing_finds_the_pulses_and_the_delay(generated):
+    found = long.loop_timing(loop_run(generated / "long_loop.txt"), 0.04)
+    assert found["pulses"] == 2 and found["decisions"] == 2
+    assert found["dac_start"] == pytest.approx(8.2e-9, abs=15e-12)
+    assert found["dac_end"] == pytest.approx(16.0e-9, abs=15e-12)
+    assert found["dac_plateau"] == pytest.approx(1.2, rel=1e-6)
+    assert found["comp_delay_mean"] == pytest.approx(0.6e-9, abs=15e-12)
+    assert found["comp_delay_10mv"] == pytest.approx(0.6e-9, abs=15e-12)
+    later = long.loop_timing(loop_run(generated / "long_loop_late.txt", start=8.6e-9, end=15.0e-9), 0.04)
+    assert later["dac_start"] > found["dac_start"] and later["dac_end"] < found["dac_end"]
+
+
+def test_loop_timing_needs_the_dac_outputs(generated):
+    with pytest.raises(wrdata.DataError):
+        long.loop_timing(loop_run(generated / "long_loop_cut.txt", drop=("v(xdut.dacn)",)), 0.04)

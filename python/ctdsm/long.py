@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import TS, cli, function, model, spectrum, wrdata
+from . import TS, characterise, cli, function, model, spectrum, wrdata
 
 CORNERS = ["tt", "ss_cold"]
 TONES_KHZ = [150, 250, 350, 250]
@@ -159,6 +159,79 @@ def summary(values):
 def mean_power_db(rows):
     return [10 * math.log10(float(np.mean([10 ** (row[index] / 10) for row in rows])))
             for index in range(len(rows[0]))]
+
+
+# TIMING IN THE LOOP
+def loop_timing(table, vth):
+    """DAC pulses and comparator delays of a closed-loop transistor run, each from its rising clock edge.
+
+    The run is the long deck with v(xdut.dacp), v(xdut.dacn), v(xdut.vop) and
+    v(xdut.von) saved beside the clock, up, dn and the supply.
+
+    A pulse is taken in the window from ts/4 after its edge to ts/4 after the
+    next, and its start and end are the half-height crossings of the DAC
+    output voltage, as in the model's characterisation. A comparator delay is
+    the time from the edge to up or dn passing half the supply, with the
+    overdrive |vq| - vth at the edge beside it.
+    """
+    half = 0.5 * float(np.mean(table.real("v(vdds)")))
+    edges = characterise.crossings(table.scale, table.real("v(clk)"), half, True)
+    if len(edges) < 3:
+        raise ValueError(f"{table.path}: fewer than three rising clock edges")
+    outputs = table.real("v(xdut.dacp)") - table.real("v(xdut.dacn)")
+    vq = table.real("v(xdut.von)") - table.real("v(xdut.vop)")
+
+    pulses = []
+    for index in range(len(edges) - 1):
+        window = (table.scale > edges[index] + TS / 4) & (table.scale < edges[index + 1] + TS / 4)
+        times, level = table.scale[window], outputs[window]
+        middle = (times > edges[index] + 0.65 * TS) & (times < edges[index] + 0.95 * TS)
+        if not np.any(middle):
+            raise ValueError(f"{table.path}: no samples in the middle of clock {index}")
+        plateau = float(np.mean(level[middle]))
+        if abs(plateau) < 0.25:
+            continue
+        sign = math.copysign(1.0, plateau)
+        starts = characterise.crossings(times, level * sign, abs(plateau) / 2, True)
+        ends = characterise.crossings(times, level * sign, abs(plateau) / 2, False)
+        if len(starts) != 1 or len(ends) != 1:
+            raise ValueError(f"{table.path}: the pulse after edge {index} crosses half its height "
+                             f"{len(starts)} and {len(ends)} times")
+        pulses.append((starts[0] - edges[index], ends[0] - edges[index], abs(plateau)))
+
+    delays = []
+    for name in ("v(up)", "v(dn)"):
+        for rise in characterise.crossings(table.scale, table.real(name), half, True):
+            index = int(np.searchsorted(edges, rise)) - 1
+            if index >= 0 and rise - edges[index] < TS / 2:
+                overdrive = abs(float(np.interp(edges[index], table.scale, vq))) - vth
+                delays.append((rise - edges[index], overdrive))
+    if not pulses or not delays:
+        raise ValueError(f"{table.path}: no DAC pulse or no decision to time")
+    pulses, delays = np.array(pulses), np.array(delays)
+    return {"pulses": len(pulses), "dac_start": float(np.mean(pulses[:, 0])), "dac_end": float(np.mean(pulses[:, 1])),
+            "dac_start_spread": float(np.ptp(pulses[:, 0])), "dac_end_spread": float(np.ptp(pulses[:, 1])),
+            "dac_plateau": float(np.mean(pulses[:, 2])), "decisions": len(delays),
+            "comp_delay_mean": float(np.mean(delays[:, 0])), "comp_delay_max": float(np.max(delays[:, 0])),
+            "comp_delay_10mv": float(np.mean(delays[np.abs(delays[:, 1] - 0.01) < 0.01, 0]))
+            if np.any(np.abs(delays[:, 1] - 0.01) < 0.01) else float("nan")}
+
+
+def timing_report(path, params_path):
+    params = model.read_params(params_path)
+    found = loop_timing(wrdata.read(path), params["vth"])
+    ns = 1e9
+    lines = [f"{path}: {found['pulses']} DAC pulses, {found['decisions']} decisions",
+             f"  DAC start {ns * found['dac_start']:.3f} ns (spread {ns * found['dac_start_spread']:.3f}), "
+             f"model {ns * params['dac_start']:.3f} ns",
+             f"  DAC end {ns * found['dac_end']:.3f} ns (spread {ns * found['dac_end_spread']:.3f}), "
+             f"model {ns * params['dac_end']:.3f} ns",
+             f"  DAC output plateau {found['dac_plateau']:.4f} V, model {params['dac_volts']:.4f} V",
+             f"  comparator delay {ns * found['comp_delay_mean']:.3f} ns mean, {ns * found['comp_delay_max']:.3f} ns "
+             f"latest, {ns * found['comp_delay_10mv']:.3f} ns at 0 to 20 mV overdrive, "
+             f"model {ns * params['comp_delay']:.3f} ns at 10 mV"]
+    print("\n".join(lines))
+    return found
 
 
 # CORNER
@@ -389,6 +462,9 @@ def parser():
     p.add_argument("--json", default="build/long/long.json")
     p.add_argument("--out", default="doc/long.md")
     p.add_argument("--rewrite", action="store_true", help="write the note again from the JSON, running nothing")
+    p.add_argument("--timing", nargs=2, metavar=("RUN", "PARAMS"),
+                   help="time the DAC pulses and decisions of a closed-loop run that saved the loop nodes "
+                        "against a parameter file, running nothing")
     p.add_argument("--reuse-records", action="store_true",
                    help="read again a transistor record whose folder holds the same deck, and rerun only the model")
     return p
@@ -397,6 +473,9 @@ def parser():
 def main(argv=None):
     args = parser().parse_args(argv)
     args.command_text = "python -m ctdsm.long " + " ".join(sys.argv[1:] if argv is None else argv)
+    if args.timing:
+        timing_report(*args.timing)
+        return
     if args.rewrite:
         write_doc(args.out, json.loads(Path(args.json).read_text()))
         return
