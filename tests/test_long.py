@@ -51,7 +51,7 @@ def test_summary_and_mean_power():
 
 def test_record_deck_sets_tone_phase_and_length(tmp_path):
     root = long.Path(__file__).resolve().parents[1]
-    record = long.record_plan([250], [90], 1024)[0]
+    record = long.record_plan([450], [90], 1024)[0]
     deck = long.record_deck(root, tmp_path / "header.spice", tmp_path / "cells.spice", record, 1024, 256)
     assert f".param fsig={record['frequency']!r} phase={math.pi / 2!r}" in deck
     assert f"tran 100p {(1024 + 256 + 1) * TS:.6e} 0 1n" in deck
@@ -139,3 +139,9 @@ def test_loop_timing_finds_the_pulses_and_the_delay(generated):
 def test_loop_timing_needs_the_dac_outputs(generated):
     with pytest.raises(wrdata.DataError):
         long.loop_timing(loop_run(generated / "long_loop_cut.txt", drop=("v(xdut.dacn)",)), 0.04)
+
+
+def test_record_plan_refuses_a_tone_too_near_dc():
+    with pytest.raises(ValueError, match="too close to DC"):
+        long.record_plan([150, 250], [0, 0], 2048)
+    assert len(long.record_plan([150, 250], [0, 0], 4096)) == 2

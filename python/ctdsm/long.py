@@ -39,6 +39,10 @@ def record_plan(tones_khz, phases_deg, clocks):
     plan = []
     for tone, phase in zip(tones_khz, phases_deg):
         frequency = model.coherent_frequency(clocks, TS, tone * 1e3)
+        cycles = round(frequency * clocks * TS)
+        if cycles < spectrum.DC_BINS + spectrum.SIGNAL_BINS:
+            raise ValueError(f"the tone near {tone:g} kHz takes {cycles} cycles in {clocks} clocks, too close to DC; "
+                             f"at least {spectrum.DC_BINS + spectrum.SIGNAL_BINS} are needed")
         plan.append({"tone_khz": tone, "frequency": frequency, "phase_deg": phase})
     keys = [(round(record["frequency"]), record["phase_deg"]) for record in plan]
     if len(set(keys)) != len(keys):
