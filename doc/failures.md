@@ -179,7 +179,16 @@ Each entry is a failure met while building, with its cause and the fix taken.
 ## DAC line delay counted twice
 - Failure: with the network fitted up to 64 MHz the model bench read 61.6 dB at tt against a transistor mean of 64.6 dB, and the model's code spectrum lay 4.0 and 5.5 dB above the transistors' in 2 to 4 and 4 to 8 MHz. A closed-loop transistor run with vq saved showed the model's vq falling about 0.5 ns later under each DAC pulse and reading 49 mV higher at the next edge, while the runs agreed to 1 mV before the first pulse.
 - Cause: the DAC pulse was timed from the current at the far end of Rdac in the DAC deck, which holds the line's delay, and the model then drove that pulse through its own Rdac line. The line had all of its capacitance at the midpoint, and the fit chose that capacitance from the admittance seen at vg, the only one that the network runs measured. A single midpoint capacitance that matches the end admittance delays the current from end to end by RC/4, where the distributed line gives RC/6, so the fit could not make both right. The extra delay in the feedback path made the model's loop more aggressive above the band.
-- Fix: a fourth network run drives the DAC outputs with vg held, so the fit sees Rdac's transfer, each resistor line is split 1/6, 2/3, 1/6 (Simpson's rule), and the DAC pulse is timed at the DAC outputs. At tt the pulse in the closed-loop run then starts 8.188 ns and ends 15.996 ns after its edge, against the model's 8.189 and 15.997 ns, the codes of the closed-loop check agree for 37 clocks instead of 11, and the model bench reads 64.6 dB (`signoff sim signoff/ctdsm.toml model --corner tt`, model with the extracted core's characterisation).
+- Fix: a fourth network run drives the DAC outputs with vg held, so the fit sees Rdac's transfer, each resistor line is split 1/6, 2/3, 1/6 (Simpson's rule), and the DAC pulse is timed at the DAC outputs. At tt the pulse in a 200-clock closed-loop transistor run then starts 8.188 ns and ends 15.996 ns after its edge, against the model's 8.189 and 15.997 ns, and the codes of model and transistors on that run agree for 37 clocks instead of 11.
+
+## DAC level through the DAC's own switches
+- Failure: after the line fix the model's vq still fell about 1 mV a pulse below the transistors' on the closed-loop check.
+- Cause: the DAC level was the current into the held virtual grounds times the resistance of the whole held path, which holds the DAC's switches, and the model drove that level into the fitted Rdac alone, so its pulse carried 0.35 % too much charge at tt.
+- Fix: the level is the area of the pulse at the DAC outputs over its length (1.2000 V at tt, against a plateau of 1.1979 V in the closed loop). The codes of the closed-loop check then agree for 68 clocks at tt and 46 at ss_cold.
+
+## Short records near DC
+- Failure: the first set of 2048-clock records took the default tones, and the one near 150 kHz fell on 5 cycles, too near DC for the SNDR (6 bins are needed), after its transistor run.
+- Fix: the record plan refuses such a tone before anything runs, and the records were run with a tone near 450 kHz in its place.
 
 ## Linearised opamp fit with unstable poles
 - Failure: a linearised rational fit (Sanathanan-Koerner) of the loaded gain up to 1 GHz gave 3 to 5 % error with three poles, but one of its poles lay in the right half plane, and higher orders gave more.
