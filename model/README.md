@@ -39,7 +39,7 @@ The parameter file holds one `name value` pair a line in SI units, with `#` comm
 - The noise is one Gaussian sample a step with variance noise_v2_hz/(2 step), which gives the one-sided density noise_v2_hz.
 - The model waits for its first rising edge and stays at rest until then. A rising edge that comes sooner than ts after the previous one ends the run, and a late edge is reached with one step of its own length.
 - A testbench reads `dut.ready` before it uses `dut.ts`, as `model_tb.sv` does for its clock.
-- The step update is written out row by row, because Icarus runs the same sum as a loop several times slower. A 16384-clock run takes about 15 s on one core.
+- The step update is written out row by row, because Icarus runs the same sum as a loop several times slower. A 16384-clock run takes about 30 s on one core.
 
 `python -m ctdsm.model run --params FILE` compiles both files and runs three tones, each as 512 settling clocks and 16384 clocks of a -3 dBFS coherent sine with a noise seed of its own. It prints the Hann-windowed SNDR in the 1 MHz band of each tone and their mean, and `sndr_db` is the lowest of the three.
 
