@@ -26,8 +26,7 @@ def ideal_resonator(values):
         c2=c3 * g / g1,
         a0=1e8,
         p1_hz=1e5,
-        p2_hz=0.0,
-        z_hz=0.0,
+        **{name: 0.0 for name in model.POLES[1:] + model.ZEROS},
         noise_v2_hz=0.0,
         comp_offset=0.0,
         comp_delay=0.0,
@@ -246,10 +245,57 @@ def test_sndr_of_the_discrete_time_loop():
 
 
 def test_run_command(plan, run_cli, tmp_path):
-    result = run_cli("model", "run", "--params", plan, "--clocks", 2048, "--no-noise", "--out", tmp_path)
+    result = run_cli("model", "run", "--params", plan, "--clocks", 4096, "--no-noise", "--out", tmp_path,
+                     "--workers", 3)
     assert result.returncode == 0, result.stderr
-    assert 58 < result.figures["sndr_db"] < 75
-    assert result.figures["signal_dbfs"] == pytest.approx(-3.0, abs=0.2)
+    tones = [result.figures[f"sndr_{tone}_db"] for tone in (150, 250, 350)]
+    assert result.figures["sndr_db"] == min(tones)
+    assert result.figures["sndr_mean_db"] == pytest.approx(np.mean(tones), abs=1e-3)
+    assert len(set(tones)) == 3
+    assert 55 < result.figures["sndr_db"] < 75
+    for tone in (150, 250, 350):
+        assert result.figures[f"signal_{tone}_dbfs"] == pytest.approx(-3.0, abs=0.2)
+
+
+def test_three_tones_lie_near_their_targets():
+    found = [model.coherent_frequency(model.ANALYSED_CLOCKS, TS, tone) for tone in model.TONES_HZ]
+    assert [round(frequency / 1e3) for frequency in found] == [145, 262, 348]
+    assert len(set(model.TONE_SEEDS)) == 3
+
+
+# NETWORK ABOVE THE BAND
+def test_switched_bank_part_behind_a_short_or_an_open_switch(plan, generated, tmp_path):
+    values = model.plan_values()
+    frequency = model.coherent_frequency(2048)
+    runs = {}
+    variants = {
+        "lumped": values,
+        "short": dict(values, c3s=0.4e-12, r3s=1e-3, c2s=1.5e-12, r2s=1e-3),
+        "open": dict(values, c3s=0.4e-12, r3s=1e12, c2s=1.5e-12, r2s=1e12),
+        "removed": dict(values, c3=values["c3"] - 0.4e-12, c2=values["c2"] - 1.5e-12, cvx=values["cvx"] - 1.5e-12),
+    }
+    for name, variant in variants.items():
+        path = generated / f"model_switch_{name}.txt"
+        model.write_params(path, variant, name)
+        runs[name] = model.run(path, tmp_path / name, 300, amplitude=0.3, frequency=frequency, noise=False,
+                               trace=True)[1]
+    traces = {name: model.read_trace(tmp_path / name)["vq"] for name in variants}
+    assert np.max(np.abs(traces["short"] - traces["lumped"])) < 1e-4
+    assert np.max(np.abs(traces["open"] - traces["removed"])) < 1e-4
+    assert np.max(np.abs(traces["open"] - traces["lumped"])) > 1e-2
+
+
+def test_midpoint_capacitance_delays_the_resistor(generated, tmp_path):
+    values = model.plan_values()
+    frequency = model.coherent_frequency(2048)
+    traces = {}
+    for name, capacitance in (("none", 0.0), ("tiny", 1e-21), ("large", 2e-12)):
+        path = generated / f"model_midpoint_{name}.txt"
+        model.write_params(path, dict(values, cm_in=capacitance, cm1=capacitance, cm2=capacitance), name)
+        model.run(path, tmp_path / name, 200, amplitude=0.3, frequency=frequency, noise=False, trace=True)
+        traces[name] = model.read_trace(tmp_path / name)["vq"]
+    assert np.max(np.abs(traces["tiny"] - traces["none"])) < 1e-6
+    assert np.max(np.abs(traces["large"] - traces["none"])) > 1e-3
 
 
 def test_run_command_fails_on_bad_params(generated, plan, run_cli, tmp_path):
@@ -258,3 +304,38 @@ def test_run_command_fails_on_bad_params(generated, plan, run_cli, tmp_path):
     assert result.returncode == 1
     assert "unknown name c4" in result.stderr
     assert "sndr_db" not in result.stdout
+
+
+def test_opamp_sections_that_cancel_change_nothing(generated, tmp_path):
+    values = model.plan_values()
+    frequency = model.coherent_frequency(2048)
+    traces = {}
+    variants = {
+        "two": values,
+        "cancelled": dict(values, p3_hz=20e6, z3_hz=20e6, p4_hz=300e6, z4_hz=300e6),
+        "doublet": dict(values, p3_hz=2e6, z3_hz=6e6),
+        "right_half_plane": dict(values, p3_hz=2e9, z3_hz=-2e9),
+    }
+    for name, variant in variants.items():
+        path = generated / f"model_opamp_{name}.txt"
+        model.write_params(path, variant, name)
+        model.run(path, tmp_path / name, 200, amplitude=0.3, frequency=frequency, noise=False, trace=True)
+        traces[name] = model.read_trace(tmp_path / name)["vq"]
+    assert np.max(np.abs(traces["cancelled"] - traces["two"])) < 1e-6
+    assert np.max(np.abs(traces["doublet"] - traces["two"])) > 1e-3
+    # an all-pass section delays vo, so vq moves
+    assert np.max(np.abs(traces["right_half_plane"] - traces["two"])) > 1e-3
+
+
+def test_unstable_opamp_ends_the_run(generated, tmp_path):
+    # a 20 MHz all-pass section inside a 300 MHz loop
+    path = generated / "model_opamp_unstable.txt"
+    model.write_params(path, dict(model.plan_values(), p3_hz=20e6, z3_hz=-20e6), "unstable")
+    with pytest.raises(ValueError, match="unstable"):
+        model.run(path, tmp_path, 200, amplitude=0.3, frequency=model.coherent_frequency(2048), noise=False)
+
+
+def test_zero_without_its_pole_is_refused(generated, tmp_path):
+    path = generated / "model_opamp_lonely_zero.txt"
+    with pytest.raises(ValueError, match="z3_hz needs p3_hz"):
+        model.write_params(path, dict(model.plan_values(), z3_hz=10e6), "zero without pole")

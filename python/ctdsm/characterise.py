@@ -13,14 +13,22 @@ from . import TS, cli, model, resonance, wrdata
 FULL_SCALE_POWER = 0.18  # 0.6 V peak sine
 BAND_HZ = 1e6
 
-# The lumped half circuit holds to about 0.1 % up to the band edge. Above that
-# the poly resistors behave as RC lines and the switched bank units fall away
-# behind their switches (from about 3 MHz at ss_cold), and a fit that reaches
-# 100 MHz bends the resistors and capacitors so far that the model's resonator
-# goes unstable, so the fit stops at the band edge and the rest of the sweep
-# is only reported.
-NETWORK_FIT_MAX_HZ = 1e6
+# The lumped half circuit holds to about 0.1 % up to the band edge. Above it
+# the poly resistors act as RC lines and the switched bank units fall away
+# behind their switches, so the fit up to the clock frequency adds a
+# capacitance at the midpoint of each resistor and a series resistance to the
+# switched part of each bank. Those elements enter the equations nonlinearly,
+# so the lumped fit in the band starts a Levenberg-Marquardt fit from a few
+# switch resistances, and the best end wins.
+LUMPED_FIT_MAX_HZ = 1e6
+NETWORK_FIT_MAX_HZ = 64e6
 NETWORK_RMS_LIMIT = 0.01
+NETWORK_BANDS_HZ = ((0, 1e6), (1e6, 8e6), (8e6, 32e6), (32e6, 64e6))
+SWITCH_STARTS_OHM = (1e3, 3e4, 1e6)
+LOG_FITTED = ("rin", "rdac", "r1", "r2", "r3", "r3s", "r2s")
+SIGNED_FITTED = ("cgx",)
+WIDE_ELEMENTS = ("rin", "rdac", "r1", "r2", "r3", "c3", "cg", "cgx", "cvx", "c2",
+                 "cm_in", "cm_dac", "cm1", "cm2", "cm3", "c3s", "r3s", "c2s", "r2s")
 
 # Near the resonance the current that vo drives into vg through C3 and through
 # the R1-R2-C2 network nearly cancels, so a KCL fit that is good to 0.1 % can
@@ -40,7 +48,8 @@ class Deck:
 
 
 DECKS = (
-    Deck("network", ["top/bank_codes.spice"], ["network_vg.txt", "network_vo.txt", "network_in.txt"]),
+    Deck("network", ["top/bank_codes.spice"],
+         ["network_vg.txt", "network_vo.txt", "network_in.txt", "network_dac.txt"]),
     Deck("gain", ["top/ctdsm.spice", "top/bank_codes.spice"], ["gain.txt"]),
     Deck("noise", ["top/ctdsm.spice", "top/bank_codes.spice"], ["noise_gain.txt", "noise.txt"]),
     Deck("comparator_offset", [], ["comparator_offset.txt"]),
@@ -63,20 +72,24 @@ def half(table, positive, negative):
     return (table.get(positive) - table.get(negative)) / 2
 
 
-def read_network(path, vx=("v(xcore.vxp)", "v(xcore.vxn)")):
+def read_network(path, vx=("v(xcore.vxp)", "v(xcore.vxn)"), dac=False):
     """Half-circuit node voltages and the vg drive current of one network run.
 
     The drive current is taken into the circuit, so it is the negative of
-    ngspice's branch current of the drive source.
+    ngspice's branch current of the drive source. With dac set the run drives
+    the DAC outputs, whose voltage is then read. Otherwise the deck holds them
+    at AC ground, and vdac is zero.
     """
     table = read(path, "frequency")
+    vg = half(table, "v(vgp)", "v(vgn)")
     return {
         "frequency": table.scale,
         "vin": half(table, "v(inp)", "v(inn)"),
-        "vg": half(table, "v(vgp)", "v(vgn)"),
+        "vg": vg,
         "vx": half(table, *vx),
         "vo": half(table, "v(vop)", "v(von)"),
         "ig": -half(table, "i(vdrvgp)", "i(vdrvgn)"),
+        "vdac": half(table, "v(dacp)", "v(dacn)") if dac else np.zeros_like(vg),
     }
 
 
@@ -86,14 +99,13 @@ def network_equations(run):
     """Coefficients of the vg and vx node equations in the unknowns
     1/rin, 1/rdac, 1/r1, 1/r2, 1/r3, c3, cg, cvx, c2, cgx, and their right sides.
 
-    At vg:  ig = gin (vg - vin) + gdac vg + g1 (vg - vx) + s c3 (vg - vo) + s cg vg + s cgx (vg - vx)
+    At vg:  ig = gin (vg - vin) + gdac (vg - vdac) + g1 (vg - vx) + s c3 (vg - vo) + s cg vg + s cgx (vg - vx)
     At vx:  0  = g1 (vg - vx) + g2 (vo - vx) - g3 vx - s cvx vx - s c2 vo + s cgx (vg - vx)
-    The DAC sits at VCM, which is zero for a differential signal.
     """
     s = 2j * np.pi * np.asarray(run["frequency"])
-    vin, vg, vx, vo = (np.asarray(run[name]) for name in ("vin", "vg", "vx", "vo"))
+    vin, vg, vx, vo, vdac = (np.asarray(run[name]) for name in ("vin", "vg", "vx", "vo", "vdac"))
     zero = np.zeros_like(vg)
-    at_vg = np.stack([vg - vin, vg, vg - vx, zero, zero, s * (vg - vo), s * vg, zero, zero, s * (vg - vx)], axis=1)
+    at_vg = np.stack([vg - vin, vg - vdac, vg - vx, zero, zero, s * (vg - vo), s * vg, zero, zero, s * (vg - vx)], axis=1)
     at_vx = np.stack([zero, zero, vg - vx, vo - vx, -vx, zero, zero, -s * vx, -s * vo, s * (vg - vx)], axis=1)
     rows = np.concatenate([at_vg, at_vx])
     right = np.concatenate([np.asarray(run["ig"]), zero])
@@ -166,92 +178,263 @@ def fit_network(runs):
     return fitted, errors
 
 
-def network_residual(values, runs):
-    """Largest KCL error of the fitted network over every run and frequency,
-    relative to the largest current of the run at that frequency."""
+def tee(end_a, end_b, r_a, r_b, capacitance, s):
+    """Current into end_b through r_a and r_b in series with capacitance to ground at their joint."""
+    g_a, g_b = 1 / r_a, 1 / r_b
+    joint = (end_a * g_a + end_b * g_b) / (g_a + g_b + s * capacitance)
+    return (joint - end_b) * g_b
+
+
+def switched_excess(capacitance, resistance, s):
+    """Admittance of a switched capacitor behind its switch, less that of the capacitor alone."""
+    return s * capacitance / (1 + s * resistance * capacitance) - s * capacitance
+
+
+def inflow(values, s, vin, vg, vx, vo, rsource=0.0, vdac=0.0):
+    """Currents that the network drives into vg and into vx for the given node voltages.
+
+    Each resistor is an RC line of capacitance cm, with 2/3 of cm at its
+    midpoint and 1/6 at each end. The end at the input pin is left out. c3 and
+    c2 hold their switched parts c3s and c2s, and cvx holds the whole of C2, so
+    with no line capacitance and no switched part this is the lumped network of
+    network_equations.
+    """
+    v = values
+    share = 2 / 3
+    end_g = (v["cm_in"] + v["cm_dac"] + v["cm1"]) / 6
+    end_x = (v["cm1"] + v["cm2"] + v["cm3"]) / 6
+    into_g = (tee(vin, vg, rsource + v["rin"] / 2, v["rin"] / 2, share * v["cm_in"], s)
+              + tee(vdac + 0 * vg, vg, v["rdac"] / 2, v["rdac"] / 2, share * v["cm_dac"], s)
+              + tee(vx, vg, v["r1"] / 2, v["r1"] / 2, share * v["cm1"], s)
+              + (s * v["c3"] + switched_excess(v["c3s"], v["r3s"], s)) * (vo - vg)
+              - s * (v["cg"] + end_g) * vg + s * v["cgx"] * (vx - vg))
+    into_x = (tee(vg, vx, v["r1"] / 2, v["r1"] / 2, share * v["cm1"], s)
+              + tee(vo, vx, v["r2"] / 2, v["r2"] / 2, share * v["cm2"], s)
+              + tee(0 * vx, vx, v["r3"] / 2, v["r3"] / 2, share * v["cm3"], s)
+              - s * (v["cvx"] + end_x) * vx - s * v["c2"] * vo + switched_excess(v["c2s"], v["r2s"], s) * (-vo - vx)
+              + s * v["cgx"] * (vg - vx))
+    return into_g, into_x
+
+
+def lumped(values):
+    """values with no midpoint capacitance and no switched part."""
+    return {**values, "cm_in": 0.0, "cm_dac": 0.0, "cm1": 0.0, "cm2": 0.0, "cm3": 0.0,
+            "c3s": 0.0, "r3s": 1e3, "c2s": 0.0, "r2s": 1e3}
+
+
+def kcl_errors(values, runs, scales):
+    """KCL errors of every run at vg and at vx over frequency, each relative to
+    the run's scale at that frequency."""
+    errors = []
+    for run, scale in zip(runs, scales):
+        s = 2j * np.pi * np.asarray(run["frequency"])
+        into_g, into_x = inflow(values, s, *(np.asarray(run[name]) for name in ("vin", "vg", "vx", "vo")),
+                                vdac=np.asarray(run["vdac"]))
+        errors.append(np.stack([(np.asarray(run["ig"]) + into_g) / scale, into_x / scale]))
+    return errors
+
+
+def run_scales(values, runs):
+    """Largest current of the lumped network of each run at each frequency."""
+    pieces = [network_equations(run) for run in runs]
     x = np.array([1 / values["rin"], 1 / values["rdac"], 1 / values["r1"], 1 / values["r2"], 1 / values["r3"],
                   values["c3"], values["cg"], values["cvx"], values["c2"], values["cgx"]])
-    pieces = [network_equations(run) for run in runs]
-    rows = np.concatenate([piece[0] for piece in pieces])
-    right = np.concatenate([piece[1] for piece in pieces])
-    return float(np.max(np.abs(rows @ x - right) / _current_scale(pieces, x)))
+    scale = _current_scale(pieces, x)
+    scales, offset = [], 0
+    for run in runs:
+        count = len(run["frequency"])
+        scales.append(scale[offset:offset + count])
+        offset += 2 * count
+    return scales
 
 
-def network_response(values, frequency, drive):
-    """Node voltages and the vg current of the half circuit for one drive
-    ('vg', 'vo' or 'vin', the other two held at zero); the inverse of the fit."""
-    s = 2j * np.pi * np.asarray(frequency)
-    g1, g2, g3 = (1 / values[name] for name in ("r1", "r2", "r3"))
-    one = np.ones_like(s)
-    vg, vo, vin = (one * (drive == name) for name in ("vg", "vo", "vin"))
-    gx = g1 + s * values["cgx"]
-    vx = (gx * vg + (g2 - s * values["c2"]) * vo) / (gx + g2 + g3 + s * values["cvx"])
-    ig = ((vg - vin) / values["rin"] + vg / values["rdac"] + gx * (vg - vx)
-          + s * values["c3"] * (vg - vo) + s * values["cg"] * vg)
-    return {"frequency": np.asarray(frequency), "vin": vin, "vg": vg, "vx": vx, "vo": vo, "ig": ig}
+def network_residual(values, runs, scales=None):
+    """Largest KCL error of the network over every run and frequency,
+    relative to the largest current of the run at that frequency."""
+    scales = run_scales(values, runs) if scales is None else scales
+    return float(max(np.max(np.abs(error)) for error in kcl_errors(values, runs, scales)))
 
 
-# OPAMP GAIN
-
-def gain_model(frequency, a0, p1_hz, p2_hz, z_hz):
-    s = 2j * np.pi * np.asarray(frequency)
-    numerator = 1 + (s / (2 * np.pi * z_hz) if z_hz else 0)
-    denominator = (1 + s / (2 * np.pi * p1_hz)) * (1 + (s / (2 * np.pi * p2_hz) if p2_hz else 0))
-    return a0 * numerator / denominator
-
-
-def _log_error(parameters, frequency, gain):
-    model = gain_model(frequency, *np.exp(parameters))
-    ratio = np.log(model / gain)
-    return np.concatenate([ratio.real, ratio.imag])
+def residual_bands(values, runs, scales, bands=NETWORK_BANDS_HZ):
+    """Largest relative KCL error in each frequency band (low, high]."""
+    found = {}
+    for low, high in bands:
+        largest = 0.0
+        for run, error in zip(runs, kcl_errors(values, runs, scales)):
+            inside = (run["frequency"] > low * 1.001) & (run["frequency"] <= high * 1.001)
+            if np.any(inside):
+                largest = max(largest, float(np.max(np.abs(error[:, inside]))))
+        found[(low, high)] = largest
+    return found
 
 
-def fit_gain(frequency, gain):
-    """a0, p1_hz, p2_hz and z_hz of A(s) = a0 (1 + s/wz) / ((1 + s/wp1)(1 + s/wp2)).
+def fit_wide(start, runs, scales, switch_starts=SWITCH_STARTS_OHM):
+    """Every element of the network with the resistors' midpoint capacitances and the
+    switched bank parts, from the lumped values in start, by Levenberg-Marquardt on
+    the relative KCL errors. Each pair of switch resistances in switch_starts starts
+    one fit, and the fit with the least squared error wins."""
+    lower = np.array([-np.inf if name in LOG_FITTED or name in SIGNED_FITTED else 0.0 for name in WIDE_ELEMENTS])
 
-    Levenberg-Marquardt on the complex logarithm of the ratio of model and
-    data, so that every frequency counts by its relative error in magnitude
-    and phase. The start takes a0 from the lowest frequency and p1 from the
-    3 dB point.
-    """
-    frequency = np.asarray(frequency, dtype=float)
-    gain = np.asarray(gain)
-    if len(frequency) < 8:
-        raise ValueError("the gain fit needs at least 8 frequencies")
-    a0 = abs(gain[0])
-    below = np.nonzero(np.abs(gain) < a0 / math.sqrt(2))[0]
-    if len(below) == 0:
-        raise ValueError("the gain does not fall by 3 dB within the sweep")
-    p1 = frequency[below[0]]
-    p2 = 10 * p1
-    z = 30 * p1
+    def unpack(parameters):
+        values = dict(start)
+        for name, parameter in zip(WIDE_ELEMENTS, parameters):
+            values[name] = float(np.exp(parameter)) if name in LOG_FITTED else parameter * 1e-15
+        return values
 
-    parameters = np.log([a0, p1, p2, z])
-    error = _log_error(parameters, frequency, gain)
+    def pack(values):
+        return np.array([math.log(values[name]) if name in LOG_FITTED else values[name] / 1e-15
+                         for name in WIDE_ELEMENTS])
+
+    def error_of(parameters):
+        with np.errstate(all="ignore"):
+            errors = np.concatenate([error.ravel() for error in kcl_errors(unpack(parameters), runs, scales)])
+        return np.concatenate([errors.real, errors.imag])
+
+    best = None
+    for r3s in switch_starts:
+        for r2s in switch_starts:
+            trial = {**start, "cm_in": 10e-15, "cm_dac": 10e-15, "cm1": 10e-15, "cm2": 10e-15, "cm3": 10e-15,
+                     "c3s": 0.1 * start["c3"], "r3s": r3s, "c2s": 0.1 * start["c2"], "r2s": r2s}
+            parameters, cost = _levenberg_marquardt(error_of, pack(trial), lower)
+            if best is None or cost < best[1]:
+                best = (parameters, cost)
+    values = unpack(best[0])
+    for name in ("c3s", "c2s"):
+        limit = name[:2]
+        values[name] = min(values[name], values[limit])
+    return values
+
+
+def _levenberg_marquardt(error_of, parameters, lower, iterations=200):
+    error = error_of(parameters)
     damping = 1e-3
-    for _ in range(100):
+    for _ in range(iterations):
         jacobian = np.empty((error.size, parameters.size))
         for index in range(parameters.size):
             step = np.zeros_like(parameters)
             step[index] = 1e-6
-            jacobian[:, index] = (_log_error(parameters + step, frequency, gain) - error) / 1e-6
+            jacobian[:, index] = (error_of(parameters + step) - error) / 1e-6
         normal = jacobian.T @ jacobian
-        update = np.linalg.solve(normal + damping * np.diag(np.diag(normal)), -jacobian.T @ error)
-        trial = _log_error(parameters + update, frequency, gain)
-        if trial @ trial < error @ error:
-            parameters, error = parameters + update, trial
+        update = np.linalg.solve(normal + damping * np.diag(np.diag(normal)) + 1e-12 * np.eye(parameters.size),
+                                 -jacobian.T @ error)
+        trial_parameters = np.maximum(parameters + update, lower)
+        trial = error_of(trial_parameters)
+        if np.all(np.isfinite(trial)) and trial @ trial < error @ error:
+            moved = np.max(np.abs(trial_parameters - parameters))
+            parameters, error = trial_parameters, trial
             damping = max(damping / 10, 1e-12)
-            if np.max(np.abs(update)) < 1e-10:
+            if moved < 1e-9:
                 break
         else:
             damping *= 10
             if damping > 1e12:
                 break
+    return parameters, float(error @ error)
 
-    a0, p1, p2, z = np.exp(parameters)
-    p1, p2 = sorted((p1, p2))
-    relative = np.abs(gain_model(frequency, a0, p1, p2, z) / gain - 1)
-    fitted = {"a0": a0, "p1_hz": p1, "p2_hz": p2, "z_hz": z}
+
+def network_response(values, frequency, drive):
+    """Node voltages and the vg current of the half circuit for one drive
+    ('vg', 'vo', 'vin' or 'vdac', the others held at zero); the inverse of the fit."""
+    values = {**lumped({}), **values}
+    s = 2j * np.pi * np.asarray(frequency)
+    one = np.ones_like(s)
+    vg, vo, vin, vdac = (one * (drive == name) for name in ("vg", "vo", "vin", "vdac"))
+    # the current into vx is affine in vx
+    at_zero = inflow(values, s, vin, vg, 0 * one, vo, vdac=vdac)[1]
+    at_one = inflow(values, s, vin, vg, one, vo, vdac=vdac)[1]
+    vx = -at_zero / (at_one - at_zero)
+    ig = -inflow(values, s, vin, vg, vx, vo, vdac=vdac)[0]
+    return {"frequency": np.asarray(frequency), "vin": vin, "vg": vg, "vx": vx, "vo": vo, "ig": ig, "vdac": vdac}
+
+
+# OPAMP GAIN
+# The loaded opamp has a pole-zero doublet near the band edge and its unity
+# gain near 250 MHz, so A(s) is fitted with four sections (1 + s/wz)/(1 + s/wp)
+# up to GAIN_FIT_MAX_HZ, a few times past both loops' crossings. Zeros may lie
+# in either half plane. Poles above GAIN_POLE_MAX_HZ are held there because the
+# model gains nothing from them and its discretisation would need more squarings.
+GAIN_FIT_MAX_HZ = 1e9
+GAIN_POLE_MAX_HZ = 20e9
+GAIN_BANDS_HZ = ((0, 1e6), (1e6, 8e6), (8e6, 64e6), (64e6, 300e6), (300e6, 1e9))
+GAIN_POLE_STARTS = ((1.0, 2.5, 12.0, 2000.0), (1.0, 3.0, 10.0, 300.0), (1.0, 5.0, 20.0, 1000.0))
+GAIN_ZERO_STARTS = ((3.0, 60.0, -700.0, 1500.0), (4.0, 60.0, 300.0, -600.0), (3.0, 50.0, -1000.0, 0.0))
+
+
+def gain_model(frequency, **opamp):
+    return model.opamp_gain({**{name: 0.0 for name in model.POLES + model.ZEROS}, **opamp}, frequency)
+
+
+def _opamp_values(parameters):
+    """Opamp parameters from log a0, log pole time constants and signed zero time constants (ns)."""
+    count = len(model.POLES)
+    values = {"a0": float(np.exp(parameters[0]))}
+    for name, log_tau in zip(model.POLES, parameters[1:1 + count]):
+        values[name] = float(1 / (2 * np.pi * np.exp(log_tau)))
+    for name, tau in zip(model.ZEROS, parameters[1 + count:]):
+        values[name] = float(1 / (2 * np.pi * tau * 1e-9)) if tau != 0 else 0.0
+    return values
+
+
+def gain_bands_of(opamp, frequency, gain, bands=GAIN_BANDS_HZ):
+    """Largest relative error |A_model/A - 1| of the fit in each band (low, high]."""
+    relative = np.abs(gain_model(frequency, **opamp) / gain - 1)
+    found = {}
+    for low, high in bands:
+        inside = (frequency > low * 1.001) & (frequency <= high * 1.001)
+        if not np.any(inside):
+            raise ValueError(f"the gain run holds no frequency between {low:g} and {high:g} Hz")
+        found[(low, high)] = float(relative[inside].max())
+    return found
+
+
+def fit_gain(frequency, gain, highest=GAIN_FIT_MAX_HZ):
+    """a0 and the four sections of A(s) = a0 prod (1 + s/wz_k) / (1 + s/wp_k) up to highest.
+
+    Levenberg-Marquardt on the complex logarithm of the ratio of model and
+    data, so that every frequency counts by its relative error in magnitude
+    and phase. Each start places the poles at multiples of the 3 dB point,
+    and the start with the least squared error wins.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(gain)
+    if len(frequency) < 16:
+        raise ValueError("the gain fit needs at least 16 frequencies")
+    if frequency[-1] < highest / 1.3:
+        raise ValueError(f"the gain run ends at {frequency[-1] / 1e6:.3g} MHz, below the "
+                         f"{highest / 1e6:g} MHz of the fit")
+    inside = frequency <= highest * 1.001
+    fitted_frequency, fitted_gain = frequency[inside], gain[inside]
+    a0 = abs(gain[0])
+    below = np.nonzero(np.abs(gain) < a0 / math.sqrt(2))[0]
+    if len(below) == 0:
+        raise ValueError("the gain does not fall by 3 dB within the sweep")
+    p1 = frequency[below[0]]
+    count = len(model.POLES)
+    lower = np.concatenate([[-np.inf], np.full(count, math.log(1 / (2 * np.pi * GAIN_POLE_MAX_HZ))),
+                            np.full(count, -np.inf)])
+
+    def error_of(parameters):
+        with np.errstate(all="ignore"):
+            ratio = np.log(gain_model(fitted_frequency, **_opamp_values(parameters)) / fitted_gain)
+        return np.concatenate([ratio.real, ratio.imag])
+
+    best = None
+    for poles in GAIN_POLE_STARTS:
+        for zeros in GAIN_ZERO_STARTS:
+            start = np.concatenate([[math.log(a0)], [math.log(1 / (2 * np.pi * p1 * ratio)) for ratio in poles],
+                                    [1e9 / (2 * np.pi * p1 * ratio) if ratio else 0.0 for ratio in zeros]])
+            parameters, cost = _levenberg_marquardt(error_of, start, lower)
+            if np.isfinite(cost) and (best is None or cost < best[1]):
+                best = (parameters, cost)
+    if best is None:
+        raise ValueError("the gain fit does not converge from any start")
+
+    values = _opamp_values(best[0])
+    sections = sorted(zip((values[name] for name in model.POLES), (values[name] for name in model.ZEROS)))
+    fitted = {"a0": values["a0"]}
+    for (pole, zero), pole_name, zero_name in zip(sections, model.POLES, model.ZEROS):
+        fitted[pole_name], fitted[zero_name] = pole, zero
+    relative = np.abs(gain_model(fitted_frequency, **fitted) / fitted_gain - 1)
     return fitted, {"rms": float(np.sqrt(np.mean(relative**2))), "max": float(relative.max())}
 
 
@@ -264,30 +447,34 @@ def read_gain(path):
 
 def loop_response(values, frequency, rsource=100.0):
     """vq/vin of the model with the DAC held, from its half-circuit equations."""
+    values = {**lumped({}), **values}
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
-    gain = gain_model(frequency, values["a0"], values["p1_hz"], values["p2_hz"], values["z_hz"])
-    g1, g2, g3 = (1 / values[name] for name in ("r1", "r2", "r3"))
-    gs = 1 / (rsource + values["rin"])
+    gain = model.opamp_gain(values, frequency)
+    one = np.ones_like(s)
 
-    # vg and vx with vo = -A vg and a unit source
-    gx = g1 + s * values["cgx"]
-    m11 = s * (values["cg"] + values["c3"]) + s * values["c3"] * gain + gs + 1 / values["rdac"] + gx
-    m12 = -gx
-    m21 = -gx + (g2 - s * values["c2"]) * gain
-    m22 = s * values["cvx"] + gx + g2 + g3
-    vg = gs * m22 / (m11 * m22 - m12 * m21)
+    # Both currents are affine in vg and vx with vo = -A vg and a unit source
+    def currents(vg, vx):
+        return np.stack(inflow(values, s, one, vg * one, vx * one, -gain * vg, rsource))
+
+    constant = currents(0, 0)
+    column_g = currents(1, 0) - constant
+    column_x = currents(0, 1) - constant
+    determinant = column_g[0] * column_x[1] - column_x[0] * column_g[1]
+    vg = (-constant[0] * column_x[1] + column_x[0] * constant[1]) / determinant
     return gain * vg
 
 
 def calibrate_resonance(values, frequency, target):
-    """values with c3 scaled by a and c2 by a*b, so that the model's f0 and 1/Q
+    """values with c3 and c3s scaled by a and c2 and c2s by a*b, so that the model's f0 and 1/Q
     equal the target's. Newton's method on (log f0, 1/Q) over (log a, log b)."""
     def resonance_of(log_scales):
         a, b = np.exp(log_scales)
-        trial = {**values, "c3": a * values["c3"], "c2": a * b * values["c2"]}
+        trial = {**values, "c3": a * values["c3"], "c3s": a * values["c3s"],
+                 "c2": a * b * values["c2"], "c2s": a * b * values["c2s"]}
         found = resonance.fit_resonance(frequency, loop_response(trial, frequency), unstable=True)
         return np.array([math.log(found["f0"]), 1 / found["q"]]), trial
 
+    values = {**lumped({}), **values}
     wanted = np.array([math.log(target["f0"]), 1 / target["q"]])
     log_scales = np.zeros(2)
     for _ in range(20):
@@ -430,22 +617,37 @@ def path_resistance(path, current):
     return -1 / slope
 
 
-def dac_pulses(table, resistance, codes):
-    """Start, end and area (V s) of each differential DAC pulse.
+def _pulse_edges(times, level, middle, what):
+    plateau = float(np.mean(level[middle]))
+    if plateau <= 0:
+        raise ValueError(f"{what} has the wrong sign")
+    starts = crossings(times, level, plateau / 2, True)
+    ends = crossings(times, level, plateau / 2, False)
+    if len(starts) != 1 or len(ends) != 1:
+        raise ValueError(f"{what} crosses half its height {len(starts)} and {len(ends)} times")
+    return starts[0], ends[0], plateau
 
-    The differential current into the virtual grounds, less its held level,
-    times the resistance of the held path is the equivalent DAC voltage that
-    the model applies through rdac. codes maps a clock edge index to the sign
-    of the pulse that it starts (-1 for up, +1 for dn).
+
+def dac_pulses(table, resistance, codes):
+    """Start, end and area (V s) of each differential DAC pulse at the DAC outputs.
+
+    The model drives the pulse into its own Rdac line at the DAC outputs, so
+    its start, end and area are those of the output voltage, less its held
+    level. The line brings its delay, and the DAC's switches sit outside the
+    fitted rdac. The current into the virtual grounds times the resistance of
+    the held path is kept for comparison: its crossings (current_start,
+    current_end) and its area (current_area). codes maps a clock edge index to
+    the sign of the pulse that it starts (-1 for up, +1 for dn).
     """
     edges, _ = clock_edges(table)
-    current = table.real("i(vvgp)") - table.real("i(vvgn)")
-    voltage = current * resistance
+    voltage = (table.real("i(vvgp)") - table.real("i(vvgn)")) * resistance
+    outputs = table.real("v(dacp)") - table.real("v(dacn)")
     quiet_edge = max(codes) + 1
     if quiet_edge + 1 >= len(edges):
         raise ValueError(f"{table.path}: the run ends before the held clock after the last pulse")
     quiet = (table.scale > edges[quiet_edge] + TS / 4) & (table.scale < edges[quiet_edge + 1] + TS / 4)
     held = np.trapezoid(voltage[quiet], table.scale[quiet]) / (np.ptp(table.scale[quiet]))
+    held_outputs = np.trapezoid(outputs[quiet], table.scale[quiet]) / (np.ptp(table.scale[quiet]))
 
     pulses = []
     for index, sign in codes.items():
@@ -453,19 +655,18 @@ def dac_pulses(table, resistance, codes):
         times = table.scale[window]
         level = (voltage[window] - held) * sign
         middle = (times > edges[index] + 0.65 * TS) & (times < edges[index] + 0.95 * TS)
-        plateau = float(np.mean(level[middle]))
-        if plateau <= 0:
-            raise ValueError(f"{table.path}: the pulse after edge {index} has the wrong sign")
-        starts = crossings(times, level, plateau / 2, True)
-        ends = crossings(times, level, plateau / 2, False)
-        if len(starts) != 1 or len(ends) != 1:
-            raise ValueError(f"{table.path}: the pulse after edge {index} crosses half its height "
-                             f"{len(starts)} and {len(ends)} times")
+        what = f"{table.path}: the pulse after edge {index}"
+        output_level = (outputs[window] - held_outputs) * sign
+        current_start, current_end, _ = _pulse_edges(times, level, middle, what)
+        start, end, plateau = _pulse_edges(times, output_level, middle, what + " at the DAC outputs")
         pulses.append({
-            "start": starts[0] - edges[index],
-            "end": ends[0] - edges[index],
-            "area": float(np.trapezoid(level, times)),
+            "start": start - edges[index],
+            "end": end - edges[index],
+            "area": float(np.trapezoid(output_level, times)),
             "plateau": plateau,
+            "current_start": current_start - edges[index],
+            "current_end": current_end - edges[index],
+            "current_area": float(np.trapezoid(level, times)),
         })
     return pulses
 
@@ -478,6 +679,10 @@ def dac_parameters(pulses):
 
 
 # RUNS
+
+def below(run, highest):
+    return {name: value[run["frequency"] <= highest * 1.001] for name, value in run.items()}
+
 
 def build_deck(root, body, header, netlist, includes, code=None):
     lines = (root / body).read_text().splitlines()
@@ -542,13 +747,24 @@ DAC_CODES = {1: -1, 2: 1, 3: -1, 4: 1, 6: -1}
 
 def characterise(folder):
     network_runs = [read_network(folder / name) for name in ("network_vg.txt", "network_vo.txt", "network_in.txt")]
-    in_band = [{name: value[run["frequency"] <= NETWORK_FIT_MAX_HZ * 1.001] for name, value in run.items()}
-               for run in network_runs]
-    network, network_error = fit_network(in_band)
+    network_runs.append(read_network(folder / "network_dac.txt", dac=True))
+    in_band = [below(run, LUMPED_FIT_MAX_HZ) for run in network_runs]
+    start, lumped_error = fit_network(in_band)
+    wide_runs = [below(run, NETWORK_FIT_MAX_HZ) for run in network_runs]
+    if wide_runs[0]["frequency"][-1] < NETWORK_FIT_MAX_HZ / 1.3:
+        raise ValueError(f"the network runs end at {wide_runs[0]['frequency'][-1] / 1e6:.3g} MHz, "
+                         f"below the {NETWORK_FIT_MAX_HZ / 1e6:g} MHz of the fit")
+    scales = run_scales(start, wide_runs)
+    network = fit_wide(lumped(start), wide_runs, scales)
+    wide_errors = np.concatenate([np.abs(error).ravel() for error in kcl_errors(network, wide_runs, scales)])
+    network_error = {"rms": float(np.sqrt(np.mean(wide_errors**2))), "max": float(wide_errors.max())}
+    bands = residual_bands(network, wide_runs, scales)
+    lumped_wide = network_residual(lumped(start), wide_runs, scales)
     sweep_error = network_residual(network, network_runs)
 
     frequency, gain = read_gain(folder / "gain.txt")
     opamp, gain_error = fit_gain(frequency, gain)
+    gain_bands = gain_bands_of(opamp, frequency, gain)
 
     frequency, output_noise, response = read_noise(folder / "noise.txt", folder / "noise_gain.txt")
     noise = input_noise(frequency, output_noise, response)
@@ -584,16 +800,21 @@ def characterise(folder):
     figures = {
         "network_error_rms_pct": 100 * network_error["rms"],
         "network_error_max_pct": 100 * network_error["max"],
+        **{f"network_error_{high / 1e6:g}mhz_pct": 100 * value for (_, high), value in bands.items()},
+        "network_lumped_error_rms_1mhz_pct": 100 * lumped_error["rms"],
+        "network_lumped_error_max_pct": 100 * lumped_wide,
         "network_sweep_error_max_pct": 100 * sweep_error,
         "gain_error_rms_pct": 100 * gain_error["rms"],
         "gain_error_max_pct": 100 * gain_error["max"],
-        "gain_error_max_300mhz_pct": 100 * float(np.max(np.abs(
-            gain_model(frequency[frequency <= 300e6], **opamp) / gain[frequency <= 300e6] - 1))),
+        **{f"gain_error_{high / 1e6:g}mhz_pct": 100 * value for (_, high), value in gain_bands.items()},
         "noise_nv_rthz": 1e9 * math.sqrt(noise),
         "noise_dbfs": 10 * math.log10(noise * BAND_HZ / FULL_SCALE_POWER),
         "comp_trip_mv": 1e3 * (offset["trip_up"] - offset["trip_dn"]) / 2,
         "dac_path_ohm": resistance,
         "dac_area_spread_pct": 100 * np.ptp(areas) / np.mean(areas),
+        "dac_current_area_pct": 100 * (np.mean([pulse["current_area"] for pulse in pulses]) / np.mean(areas) - 1),
+        "dac_current_start_ns": 1e9 * float(np.mean([pulse["current_start"] for pulse in pulses])),
+        "dac_current_end_ns": 1e9 * float(np.mean([pulse["current_end"] for pulse in pulses])),
         "transistor_resonance": 0 if measured is None else 1,
     }
     if measured is not None:
@@ -608,7 +829,7 @@ def characterise(folder):
             "c2_calibration_pct": 100 * (scales[0] * scales[1] - 1),
         })
     if network_error["rms"] > NETWORK_RMS_LIMIT:
-        raise ValueError(f"the lumped network leaves a {100 * network_error['rms']:.2f} % rms KCL error "
+        raise ValueError(f"the network leaves a {100 * network_error['rms']:.2f} % rms KCL error "
                          f"up to {NETWORK_FIT_MAX_HZ / 1e6:g} MHz")
     return values, figures
 
