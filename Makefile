@@ -20,7 +20,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 layout: build/layout/ctdsm_core.mag
 
-build/layout/ctdsm_core.mag: $(LAYOUTS:%=layout/%.tcl) layout/bank.tcl
+build/layout/ctdsm_core.mag: $(LAYOUTS:%=layout/%.tcl) layout/bank_array.tcl layout/bank_draw.tcl
 	@mkdir -p build/layout
 	for cell in $(LAYOUTS); do $(MAGIC) layout/$$cell.tcl > build/layout/$$cell.log 2>&1 || exit 1; done
 	@test -s $@

@@ -1,17 +1,9 @@
-set unit_side 4.2   ;# Cu, square MIM side in um
-
-source layout/bank.tcl
+source layout/bank_draw.tcl
 file mkdir build/layout
 cd build/layout
 
-# Quadrant map, columns from the centre outward, rows from the centre outward
-bank::build bank_c3 $unit_side {
-    {B0h B1 B2}
-    {B2  B3 B3}
-    {B3  B3 F}
-    {F   F  F}
-    {F   F  F}
-} 1 {vgp vgn} {vop von} c3 {0.5 1 2 4}
+# One finger of each switch per unit, as drawn in the schematic
+bank::draw bank_c3 {Tp vgp Tn vgn Bp vop Bn von} {nfet_01v8_lvt 5.5 0.15} {pfet_01v8_lvt 2.5 0.35}
 
 catch {cellname delete (UNNAMED)}
 writeall force
