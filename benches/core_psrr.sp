@@ -50,8 +50,12 @@ rc31 c31s c3_1 1k
 vc30 c30s 0 {c3b0 * vdd}
 rc30 c30s c3_0 1k
 
+* BAND, 1 MHz
+vband2 band2s 0 0
+rband2 band2s band2 1k
+
 * CORE
-xcore ap an dacp dacn vop von vcm ibias c2_3 c2_2 c2_1 c2_0 c3_3 c3_2 c3_1 c3_0 vdd 0 ctdsm_core
+xcore ap an dacp dacn vop von vcm ibias c2_3 c2_2 c2_1 c2_0 c3_3 c3_2 c3_1 c3_0 band2 vdd 0 ctdsm_core
 
 * QUANTIZER INPUT LOAD, CLOCK STOPPED HIGH
 * Each output drives the input device and the kickback dummy of both

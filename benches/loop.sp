@@ -1,5 +1,7 @@
 * dumptail-ctdsm resonator loop: loaded opamp gain, loop gain by Tian's method, resonance of vq/vin
 .include ../top/bank_codes.spice
+.include ../top/loop_code.spice
+.csparam code_crossing = {code_crossing_high}
 
 .param vdd=1.8 rc_corner=0
 .param vcm=0.9
@@ -61,11 +63,15 @@ rc31 c31s c3_1 1k
 vc30 c30s 0 {c3b0 * vdd}
 rc30 c30s c3_0 1k
 
+* BAND, 1 MHz
+vband2 band2s 0 0
+rband2 band2s band2 1k
+
 * MODULATOR WITH THE LOOP BROKEN AT THE OPAMP INPUTS
 * vgp and vgn are the resonator's side of the break, vgpa and vgna the opamp's.
 xmux inp inn tstp tstn test ap an vdd 0 inmux
 xcore ap an vgp vgn vgpa vgna dacp dacn vop von cmfb cmfb vcm ibias
-+ c2_3 c2_2 c2_1 c2_0 c3_3 c3_2 c3_1 c3_0 vdd 0 ctdsm_core_open
++ c2_3 c2_2 c2_1 c2_0 c3_3 c3_2 c3_1 c3_0 band2 vdd 0 ctdsm_core_open
 xup von vop vthp vthn clk up upb vdd 0 comparator
 xdn von vop vthn vthp clk dnb dn vdd 0 comparator
 xdac up dn clk vrefp vrefn vcm dacp dacn vdd 0 dac
@@ -107,5 +113,21 @@ alter vinn acmag = 0.5
 alter vinn acphase = 180
 ac dec 200 50k 5meg
 wrdata loop_res.txt v(vop) v(von) v(inp) v(inn)
+
+* both injections again at the highest code of the corner crossings
+alterparam code = $&code_crossing
+reset
+alter vprobep acmag = 1
+alter vproben acmag = 1
+alter vproben acphase = 180
+ac dec 50 10k 5g
+wrdata loop_hi_v.txt v(vgp) v(vgn) v(vgpa) v(vgna) v(vop) v(von) i(vprobep) i(vproben)
+alter vprobep acmag = 0
+alter vproben acmag = 0
+alter iprobep acmag = 1
+alter iproben acmag = 1
+alter iproben acphase = 180
+ac dec 50 10k 5g
+wrdata loop_hi_i.txt v(vgp) v(vgn) v(vgpa) v(vgna) v(vop) v(von) i(vprobep) i(vproben)
 .endc
 .end

@@ -268,3 +268,17 @@ def test_cli_different_grids_fail(generated, run_cli):
     _, run2 = write_runs(generated, "loop_grid_b", frequency * 1.01, notch_loop(frequency * 1.01))
     result = run_cli("loop", run1, run2, *PROBE)
     assert result.returncode != 0 and result.figures == {}
+
+
+def test_cli_tag_names_the_second_run(generated, run_cli):
+    frequency = np.logspace(4, 9.5, 276)
+    files = write_runs(generated, "loop_tag", frequency, notch_loop(frequency), opamp_gain(frequency))
+    plain = run_cli("loop", *files, *PROBE, *GAIN)
+    tagged = run_cli("loop", *files, *PROBE, *GAIN, "--tag", "hi")
+    assert tagged.returncode == 0, tagged.stderr
+    assert set(tagged.figures) == {"ugb_hi_mhz", "crossing_hi_mhz", "pm_hi_deg"}
+    assert tagged.figures["pm_hi_deg"] == plain.figures["pm_deg"]
+    assert tagged.figures["ugb_hi_mhz"] == pytest.approx(300, rel=0.005)
+
+    garbled = run_cli("loop", *files, *PROBE, *GAIN, "--tag", "hi mhz")
+    assert garbled.returncode != 0 and garbled.figures == {}

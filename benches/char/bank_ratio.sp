@@ -17,20 +17,21 @@ vcode3 k3 0 {b3 * vdd}
 vcode2 k2 0 {b2 * vdd}
 vcode1 k1 0 {b1 * vdd}
 vcode0 k0 0 {b0 * vdd}
+vband band2 0 0
 
 * C3: vop driven, vgp held at VCM through a 0 V source that reads the current
 vdrive3 vo3p 0 dc 0.9 ac 1
 vhold3n vo3n 0 dc 0.9
 vsense3 vcm g3p 0
 vhold3 vcm g3n 0
-xc3 g3p g3n vo3p vo3n k3 k2 k1 k0 vcm vdd 0 bank_c3
+xc3 g3p g3n vo3p vo3n k3 k2 k1 k0 band2 vcm vdd 0 bank_c3
 
 * C2: von driven (the p half's crossed output), vxp held the same way
 vdrive2 vo2n 0 dc 0.9 ac 1
 vhold2p vo2p 0 dc 0.9
 vsense2 vcm x2p 0
 vhold2 vcm x2n 0
-xc2 x2p x2n vo2p vo2n k3 k2 k1 k0 vcm vdd 0 bank_c2
+xc2 x2p x2n vo2p vo2n k3 k2 k1 k0 band2 vcm vdd 0 bank_c2
 
 .control
 foreach code_now 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15

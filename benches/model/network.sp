@@ -51,10 +51,14 @@ rc31 c31s c3_1 1k
 vc30 c30s 0 {c3b0 * vdd}
 rc30 c30s c3_0 1k
 
+* BAND, 1 MHz
+vband2 band2s 0 0
+rband2 band2s band2 1k
+
 * MODULATOR WITH BOTH JOINTS CLOSED IN THE DECK
 xmux inp inn tstp tstn test ap an vdd 0 inmux
 xcore ap an vgp vgn vgp vgn dacp dacn vop von cmfb cmfb vcm ibias
-+ c2_3 c2_2 c2_1 c2_0 c3_3 c3_2 c3_1 c3_0 vdd 0 ctdsm_core_open
++ c2_3 c2_2 c2_1 c2_0 c3_3 c3_2 c3_1 c3_0 band2 vdd 0 ctdsm_core_open
 xup von vop vthp vthn clk up upb vdd 0 comparator
 xdn von vop vthn vthp clk dnb dn vdd 0 comparator
 xdac up dn clk vrefp vrefn vcm dacp dacn vdd 0 dac

@@ -15,6 +15,11 @@ OFFSET_CORNERS = ["tt", "ss_cold", "ff_hot"]
 PASSIVES = {"slow_cold": "typical", "fast_hot_low_supply": "typical",
             "slow_cold_passives_low": "low", "fast_hot_passives_high": "high"}
 FIGURE = re.compile(r"(\w+)=([^,]+)")
+HIGH_CODE_TEXT = """* Highest bank code that the trim search found at any corner crossing, for the
+* loop bench's second run. Written by `make crossings` (python -m ctdsm.crossings)
+* from {source}; do not edit by hand.
+.param code_crossing_high = {code}
+"""
 
 
 def simulate(config, bench, corner, folder, extra=()):
@@ -46,19 +51,20 @@ def crossing(args, table, corner):
     out = Path(args.build) / corner
     rows = []
     lines, failure = simulate(args.config, "trim", corner, out / "trim")
+    found_code = None
     if failure:
         code = table[PASSIVES[corner]]
         rows.append((corner, "trim", f"failed: {failure}; benches run at the table code {code}"))
     else:
         found = figures(lines)
-        code = int(float(found["code"]))
+        code = found_code = int(float(found["code"]))
         rows.append((corner, "trim", ", ".join(f"{k} {v}" for k, v in found.items() if k != "table_error_codes")))
     for bench in CODED_BENCHES + BLOCK_BENCHES:
         extra = ["--at", f"code={code}"] if bench in CODED_BENCHES else []
         lines, failure = simulate(args.config, bench, corner, out / bench, extra)
         rows.append((corner, bench, f"failed: {failure}" if failure else
                      ", ".join(f"{k} {v}" for k, v in figures(lines).items())))
-    return rows
+    return rows, found_code
 
 
 def offset(args, corner):
@@ -73,15 +79,34 @@ def run(args):
     with ThreadPoolExecutor(max_workers=args.workers) as pool:
         crossings = [pool.submit(crossing, args, table, corner) for corner in CROSSINGS]
         offsets = [pool.submit(offset, args, corner) for corner in OFFSET_CORNERS]
-        rows = [row for job in crossings for row in job.result()]
+        results = [job.result() for job in crossings]
+        rows = [row for found_rows, _ in results for row in found_rows]
         write(args, rows, [job.result() for job in offsets])
+    codes = {corner: code for corner, (_, code) in zip(CROSSINGS, results)}
+    write_high_code(args.high_code, codes, source_name())
 
 
-def write(args, rows, offsets):
+def highest_code(codes):
+    """Highest code the searches found; every crossing must have found one."""
+    failed = [corner for corner, code in codes.items() if code is None]
+    if failed or not codes:
+        raise ValueError(f"no trim code at {', '.join(failed) or 'any crossing'}, so the highest code is unknown")
+    return max(codes.values())
+
+
+def write_high_code(path, codes, source):
+    Path(path).write_text(HIGH_CODE_TEXT.format(source=source, code=highest_code(codes)))
+
+
+def source_name():
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
                            capture_output=True, text=True).stdout.strip()
-    source = f"commit {commit}" + (" with uncommitted changes" if dirty else "")
+    return f"commit {commit}" + (" with uncommitted changes" if dirty else "")
+
+
+def write(args, rows, offsets):
+    source = source_name()
     text = [
         "# Corner crossings",
         "",
@@ -120,6 +145,7 @@ def parser():
     p.add_argument("--samples", type=int, default=20)
     p.add_argument("--workers", type=int, default=7, help="signoff sim runs at once")
     p.add_argument("--out", default="doc/crossings.md")
+    p.add_argument("--high-code", default="top/loop_code.spice", help="include that the loop bench reads")
     return p
 
 

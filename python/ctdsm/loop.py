@@ -28,6 +28,15 @@ def measure(args):
     return figures
 
 
+def tagged(figures, tag):
+    """Names with a tag before the unit, so one bench can print two runs: ugb_mhz -> ugb_hi_mhz."""
+    if not tag:
+        return figures
+    if not tag.isidentifier():
+        raise ValueError(f"tag '{tag}' is not a plain word")
+    return {"_".join([*name.split("_")[:-1], tag, name.split("_")[-1]]): value for name, value in figures.items()}
+
+
 def parser():
     p = argparse.ArgumentParser(prog="python -m ctdsm.loop", description="Loop gain by Tian's method, UGB and phase margin.")
     p.add_argument("run1", help="wrdata file of the voltage-injection run")
@@ -39,6 +48,7 @@ def parser():
     p.add_argument("--out", help="opamp output voltage, for ugb_mhz")
     p.add_argument("--in", dest="inp", help="opamp input voltage, for ugb_mhz")
     p.add_argument("--min-mhz", type=float, default=10.0, help="only a crossing above this counts (MHz)")
+    p.add_argument("--tag", help="word put into every figure name before its unit")
     return p
 
 
@@ -46,7 +56,7 @@ def main(argv=None):
     args = parser().parse_args(argv)
     if bool(args.out) != bool(args.inp):
         raise ValueError("--out and --in go together")
-    cli.emit(measure(args))
+    cli.emit(tagged(measure(args), args.tag))
 
 
 if __name__ == "__main__":

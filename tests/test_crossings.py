@@ -1,0 +1,25 @@
+import pytest
+
+from ctdsm import crossings
+
+
+@pytest.mark.parametrize("order", [(3, 13), (13, 3)])
+def test_highest_code_takes_the_larger_in_either_order(order):
+    codes = dict(zip(["slow_cold", "slow_cold_passives_low"], order))
+    assert crossings.highest_code(codes) == 13
+
+
+def test_a_failed_search_leaves_the_highest_code_unknown():
+    with pytest.raises(ValueError, match="slow_cold_passives_low"):
+        crossings.highest_code({"slow_cold": 6, "slow_cold_passives_low": None})
+    with pytest.raises(ValueError, match="any crossing"):
+        crossings.highest_code({})
+
+
+def test_high_code_file_is_one_param_line(tmp_path):
+    path = tmp_path / "loop_code.spice"
+    crossings.write_high_code(path, {"slow_cold": 7, "fast_hot_passives_high": 2, "slow_cold_passives_low": 13},
+                              "commit abc1234")
+    params = [line for line in path.read_text().splitlines() if line.startswith(".param")]
+    assert params == [".param code_crossing_high = 13"]
+    assert "make crossings" in path.read_text()
