@@ -517,7 +517,7 @@ proc bank::draw {name fixed nfinger pfinger} {
         set yb [dict get $plan TFb]
         lappend edgePorts [dict get $fixed Tn] metal3 $xLeft $yb [dict get $fixed Tp] metal3 $xRight $yb
     }
-    dict lappend connections vcm [expr {$xLeft + 0.35}]
+    dict lappend connections vcm [expr {$xLeft + 0.35}] [expr {$xRight - 0.35}]
 
     dict for {key xs} $connections {
         set xs [lsort -real $xs]

@@ -135,6 +135,19 @@ mirror {
 port_label vop metal3 -23.75 [expr {$opamp_y - 1.0}] -23.25 $opamp_y
 port_label von metal3 23.25 [expr {$opamp_y - 1.0}] 23.75 $opamp_y
 
+# LOAD BALANCE
+# Extracted alone, the opamp loads von with 1.8 fF and vgp with 0.9 fF more than their partners,
+# because its bias block is not mirrored. A metal2 stub over bank_c3's vss rail evens each pair.
+set balance_y [expr {$bank_c3_y - 1.0}]
+set vop_stub 8.2
+set vgn_stub 4.9
+via via2 -$vo_lane $balance_y
+via via3 -$vo_lane $balance_y
+hwire metal2 -$vo_lane [expr {$vop_stub - $vo_lane}] $balance_y
+via via3 2.0 $balance_y
+via via2 2.0 $balance_y
+hwire metal2 2.0 [expr {2.0 + $vgn_stub}] $balance_y
+
 # CODES AND BAND2 OUT TO THE LEFT EDGE
 foreach index {0 1 2 3} k {3 2 1 0} {
     set y [code_y $index]
@@ -154,18 +167,20 @@ vwire metal3 -$band2_lane [expr {$band2_low - 0.3}] [expr {$band2_high + 0.3}] 0
 port_label band2 metal3 [expr {-$band2_lane - 0.3}] 100.0 [expr {-$band2_lane + 0.3}] 101.0
 
 # VCM
-foreach y [list [c2y vcm] [c3y vcm]] {
-    hwire metal2 -$vcm_lane -$bank_edge $y 0.5
-    via via2 -$vcm_lane $y
-}
+# A lane on each side keeps vcm's coupling to the vo lanes equal.
 set lf_vcm [expr {$lf_res_y + 42.7}]
-hwire metal2 -$vcm_lane -37.5 $lf_vcm 0.5
-via via2 -$vcm_lane $lf_vcm
-vwire metal3 -$vcm_lane [expr {[c2y vcm] - 0.3}] [expr {$lf_vcm + 0.3}] 0.6
+mirror {
+    foreach y [list [c2y vcm] [c3y vcm]] {
+        hwire metal2 [expr {$s * $vcm_lane}] [expr {$s * $bank_edge}] $y 0.5
+        via via2 [expr {$s * $vcm_lane}] $y
+    }
+    hwire metal2 [expr {$s * $vcm_lane}] [expr {$s * 37.5}] $lf_vcm 0.5
+    via via2 [expr {$s * $vcm_lane}] $lf_vcm
+    vwire metal3 [expr {$s * $vcm_lane}] [expr {[c2y vcm] - 0.3}] [expr {$lf_vcm + 0.3}] 0.6
+}
 port_label vcm metal3 [expr {-$vcm_lane - 0.3}] 100.0 [expr {-$vcm_lane + 0.3}] 101.0
 # lf_res joins its two vcm ports; the right one feeds the cmamp
 set cm_lane 62.0
-hwire metal2 37.5 $cm_lane $lf_vcm 0.5
 via via2 $cm_lane $lf_vcm
 vwire metal3 $cm_lane [expr {$lf_vcm - 0.3}] [expr {$opamp_y + 16.1}] 0.6
 rect metal2 [expr {$cmamp_x + 12.4}] [expr {$opamp_y + 15.6}] [expr {$cm_lane + 0.3}] [expr {$opamp_y + 16.0}]
