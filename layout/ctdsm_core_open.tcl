@@ -181,6 +181,7 @@ mirror {
 port_label vcm metal3 [expr {-$vcm_lane - 0.3}] 100.0 [expr {-$vcm_lane + 0.3}] 101.0
 # lf_res joins its two vcm ports; the right one feeds the cmamp
 set cm_lane 62.0
+hwire metal2 37.5 $cm_lane $lf_vcm 0.5
 via via2 $cm_lane $lf_vcm
 vwire metal3 $cm_lane [expr {$lf_vcm - 0.3}] [expr {$opamp_y + 16.1}] 0.6
 rect metal2 [expr {$cmamp_x + 12.4}] [expr {$opamp_y + 15.6}] [expr {$cm_lane + 0.3}] [expr {$opamp_y + 16.0}]
