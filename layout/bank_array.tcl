@@ -1,7 +1,3 @@
-# Shared array of bank_c2 and bank_c3: C3 holds the four columns at the centre of C2's
-# sixteen, so both banks share one centroid. Both cells are drawn with the array on top and
-# their buses below it; ctdsm_core_open turns bank_c3 upside down.
-
 # GRID (um)
 set unit_side 4.6
 set row_pitch 6.2
@@ -10,6 +6,9 @@ set track_pitch 0.8
 set rows 13                ;# rows -6..6, the ring adds -7 and 7
 
 # COLUMN MAPS
+# bank_c2 and bank_c3 share one array: C3 holds the four columns at the centre of C2's sixteen,
+# so both banks share one centroid. Both cells are drawn with the array on top and their buses
+# below it, and ctdsm_core_open turns bank_c3 upside down.
 # Left half from the ring inward, flip 1 puts the top-plate side on the right. Each map lists
 # rows -6..6 as group and half (F fixed, A band part, B0..B3 bits). Tracks leave downward,
 # so a column's tracks sit in the order of its bands from the bottom, nearest first.

@@ -216,10 +216,18 @@ proc bank::cross {layer ya yb} {
     bank::rect metal1 1.05 [expr {$yb - 0.15}] 1.35 [expr {$ya + 0.15}]
 }
 
+# Gate net of a switch (n), its PMOS partner and VCM tie (p) in a group
+proc bank::gate {group kind code} {
+    if {$group eq "A"} { return [expr {$kind eq "n" ? "band2b" : "band2"}] }
+    set k [string index $group 1]
+    return [expr {$kind eq "n" ? "$code\[$k\]" : "${code}b$k"}]
+}
+
 # DRAW ONE BANK
 #   name     cell name, also the bank of the columns it owns (c2 or c3)
 #   fixed    plate nets of the fixed part: Tp Tn Bp Bn
-#   fingers  {model width length} of the NMOS and PMOS switch finger of one C3 unit's share
+#   nfinger  model, width and length of one NMOS switch finger, one finger a C3 unit
+#   pfinger  the same for the PMOS
 proc bank::draw {name fixed nfinger pfinger} {
     variable mos
     global row_pitch unit_half_x unit_half_y track_width bus_order contact_left mim_right
@@ -297,22 +305,16 @@ proc bank::draw {name fixed nfinger pfinger} {
     # SWITCH ROW
     # Left half from the axis outward; the right half is its mirror with the n nets.
     set groups {A 6 B3 8 B2 4 B1 2 B0 1}
-    proc gate_of {group kind code} {
-        if {$group eq "A"} { return [expr {$kind eq "n" ? "band2b" : "band2"}] }
-        set k [string index $group 1]
-        return [expr {$kind eq "n" ? "$code\[$k\]" : "${code}b$k"}]
-    }
-    set row {}
     foreach plate {t b} {
         set fixedNet [dict get $fixed [string toupper $plate]p]
         foreach kind {n p z} { set items($plate,$kind) {} }
         foreach {group count} $groups {
             set net [bank::net ${group}p [string toupper $plate] $fixed]
             for {set i 0} {$i < $count} {incr i} {
-                lappend items($plate,n) [list $switchN $net $fixedNet [gate_of $group n $code]]
-                lappend items($plate,p) [list $switchP $net $fixedNet [gate_of $group p $code]]
+                lappend items($plate,n) [list $switchN $net $fixedNet [bank::gate $group n $code]]
+                lappend items($plate,p) [list $switchP $net $fixedNet [bank::gate $group p $code]]
             }
-            lappend items($plate,z) [list $tie $net vcm [gate_of $group p $code]]
+            lappend items($plate,z) [list $tie $net vcm [bank::gate $group p $code]]
         }
     }
     set row [list {*}$items(t,n) {*}$items(t,z) island {*}$items(t,p) {*}$items(b,p) end \
