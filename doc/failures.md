@@ -165,9 +165,9 @@ Each entry is a failure met while building, with its cause and the fix taken.
 ## Bank switches with nf fingers off their model bin
 - Failure: the first lvt bank netlist gave each switch of an N-unit bit nf=N and N times the unit width. At tt, the C2 bit-0 NMOS (W=4.8, nf=4) stopped the AC run with "Pclm = -0.22 is not positive", and a W=6, nf=4 device read 24.8 kOhm where four 1.5 um devices read about 1 kOhm.
 - Cause: ngspice picks the kit's model bin from the total width but evaluates the size terms with the width of one finger, so the finger width falls outside the bin and the parameters are extrapolated.
-- Fix: every switch is one device of the unit width with `mult` set to the number of units (W=5.5, mult=8 for bit 3 of bank_c3). One device of the unit width and its `mult` copies read 3267 Ohm and 817 Ohm (a ratio of exactly 4), measured at tt on the schematic.
+- Fix: every switch is one device of the unit width with `mult` set to the number of units (W=5.5, mult=8 for bit 3 of bank_c3). One device of the unit width and its `mult` copies read 3267 Ohm and 817 Ohm (a ratio of exactly 4) in a one-device ngspice deck at tt.
 
 ## lvt switch resistance at mid-rail
 - Failure: the plan put an lvt NMOS at 2.5 to 3.4 kOhm um at mid-rail, but the schematic reads 31.7 kOhm um for nfet_01v8_lvt (L 0.15 um) and 25.2 kOhm um for pfet_01v8_lvt (L 0.35 um) at ss_cold with both terminals at 0.9 V, so a 500 MHz corner takes about ten times the width that the plan expected.
 - Cause: with the body at vss, the NMOS at 0.9 V source has about 0.1 V of overdrive from a 1.71 V gate at -20 C, and the PMOS sees the same from the other side.
-- Fix: 5.5 um NMOS and 2.5 um PMOS a unit in bank_c3 (corners 638 to 685 MHz at ss_cold) and 1.2 um and 0.75 um in bank_c2 (103 MHz). The switches then add 0.20 to 0.46 pF to each vo for each bank at tt (codes 0 to 15). This is a load that the UGB budget has to carry, and it is not fixed here.
+- Fix: 5.5 um NMOS and 2.5 um PMOS a unit in bank_c3 (corners 638 to 685 MHz at ss_cold, schematic AC run of each bank) and 1.2 um and 0.75 um in bank_c2 (103 MHz). In the same run the switches and plates add 0.20 to 0.46 pF to each vo for each bank at tt (codes 0 to 15). This is a load that the UGB budget has to carry, and it is not fixed here.
