@@ -26,7 +26,18 @@ set columns {
     {L1 c3 0 {B2n B2n B3n B3n B3n B3n Fn  B3p B3p B3p B3p B2p B2p}}
     {L0 c3 1 {B1n Fn  Fn  An  An  An  B0p Ap  Ap  Ap  Fp  Fp  B1p}}
 }
-set centre_gap 5.2         ;# free middle of the centre channel, for the bus crossings
+set centre_gap 2.8         ;# free middle of the centre channel, for the bus crossings
+
+# Where a C2 column meets a C3 column, C2's top-plate tracks (vo) and C3's (vg) share one
+# channel. At the minimum spacing they coupled 7.4 fF from vg to the other half's vo once
+# bits 3 and 2 were both in, which over-cancelled the resonator from code 12 up. The
+# extra width comes out of the centre channel, so the array keeps its outline.
+set bank_gap 1.2
+
+# The opamp's finite bandwidth adds a fixed part to C3 that does not scale with the code
+# (about Gg/wu), so C2 carries one unit more than four times C3's fixed part. The unit is
+# a ring unit of row -7 in these columns, joined to the nearest track of its channel (F).
+set extra_fixed {C4}
 
 # UNIT GEOMETRY (from the kit's generator, cell centred)
 set unit_half_x 3.23       ;# metal3 plate
@@ -80,6 +91,9 @@ proc shared::layout {} {
             set width [expr {max(1.2, $track_pitch * ($na + $nb) - 0.3)}]
         }
         if {$i == $count - 1} { set width [expr {$width + $centre_gap}] }
+        if {$i < $count - 1 && [dict get $a bank] ne [dict get $b bank] && [dict get $a bank] ne "ring"} {
+            set width [expr {$width + $::bank_gap}]
+        }
         lappend widths [expr {ceil($width / 0.05 - 1e-6) * 0.05}]
     }
 

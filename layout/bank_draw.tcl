@@ -2,6 +2,7 @@ source layout/bank_array.tcl
 
 namespace eval bank {
     variable cuts {}
+    variable extra {}
     variable mos
     variable unit
 }
@@ -232,6 +233,7 @@ proc bank::draw {name fixed nfinger pfinger} {
     variable mos
     global row_pitch unit_half_x unit_half_y track_width bus_order contact_left mim_right
     set ::bank::cuts {}
+    set ::bank::extra {}
     foreach f [glob -nocomplain ${name}.mag ${name}_*.mag] { file delete $f }
     set code $name
     regsub {^bank_} $code {} code
@@ -552,6 +554,24 @@ proc bank::draw {name fixed nfinger pfinger} {
             foreach r $rowsHere {
                 set y [bank::y $r]
                 bank::place $unit $x $y $flip
+                if {$r == -7 && [string map {E C} $id] in $::extra_fixed} {
+                    # extra fixed unit on the channel's nearest track, the only one free at row -7
+                    set token [lindex $tracks 0]
+                    if {![string match F? $token]} { error "column $id has $token, not F, nearest its channel" }
+                    foreach plate {T B} {
+                        set x1 [shared::track_x $column $plate 0]
+                        set x2 [expr {$x1 + $track_width}]
+                        if {$plate eq "T"} {
+                            set inner [expr {$x + $s * ($contact_left + 0.3)}]
+                            bank::rect metal4 [expr {$s > 0 ? $x1 : $x2}] [expr {$y - 0.4}] $inner [expr {$y + 0.4}]
+                        } else {
+                            set inner [expr {$x + $s * ($unit_half_x - 0.1)}]
+                            bank::rect metal3 $inner [expr {$y - 0.4}] [expr {$s > 0 ? $x2 : $x1}] [expr {$y + 0.4}]
+                        }
+                    }
+                    lappend ::bank::extra [list $token $x $r]
+                    continue
+                }
                 # plates shorted on metal4, bottom plate down to the vss line
                 bank::rect metal4 [expr {$x + $s * ($::contact_right - 0.3)}] [expr {$y - 0.6}] [expr {$x + $s * 3.18}] [expr {$y + 0.6}]
                 bank::via2 [expr {$x + $s * ($mim_right + 0.44)}] $y
@@ -571,15 +591,41 @@ proc bank::draw {name fixed nfinger pfinger} {
         }
     }
 
+    # SHIELDS BETWEEN THE BANKS (bank_c2)
+    # C2's top-plate tracks carry the other half's vo and C3's carry vg, so their coupling
+    # takes from C3 at the codes that switch both in. A vss track down the middle of each
+    # channel where they meet holds it off, tied to the shield row below.
+    if {$code eq "c2"} {
+        set count [llength $columns]
+        for {set i 0} {$i < $count - 1} {incr i} {
+            set a [lindex $columns $i]
+            set b [lindex $columns [expr {$i + 1}]]
+            set banks [list [dict get $a bank] [dict get $b bank]]
+            if {[lsort $banks] ne {c2 c3}} continue
+            set low [expr {[shared::track_x $a T [expr {[llength [dict get $a tracks]] - 1}]] + $track_width}]
+            set high [shared::track_x $b T [expr {[llength [dict get $b tracks]] - 1}]]
+            if {$high - $low < 1.0} { error "no room for a shield between [dict get $a id] and [dict get $b id]" }
+            set xs [expr {round(($low + $high) * 100.0) / 200.0}]
+            set ysh [dict get $plan TSH]
+            bank::rect metal4 [expr {$xs - 0.2}] $ysh [expr {$xs + 0.2}] [expr {[bank::y 6] + $unit_half_y}]
+            bank::via3 $xs $ysh
+        }
+    }
+
     # FIXED NETS OUT
     set ports {}
     set yTop [expr {$code eq "c2" ? $top : [bank::y 6] + $unit_half_y + 1.0}]
     if {$code eq "c3"} {
-        # vg straight down from row a past the switch row's middle
+        # vg down from row a past the switch row's middle; it leaves row a at 1.2 um from the
+        # axis, clear of the centre channel's tracks, and steps out below them
         set ya [dict get $plan TFa]
+        set yStep [dict get $plan vcm]
         foreach x {-2.0 2.0} net [list [dict get $fixed Tp] [dict get $fixed Tn]] {
-            bank::via3 $x $ya
-            bank::rect metal4 [expr {$x - 0.2}] 0.0 [expr {$x + 0.2}] $ya
+            set xa [expr {0.6 * $x}]
+            bank::via3 $xa $ya
+            bank::rect metal4 [expr {$xa - 0.2}] [expr {$yStep - 0.2}] [expr {$xa + 0.2}] $ya
+            bank::rect metal4 $xa [expr {$yStep - 0.2}] $x [expr {$yStep + 0.2}]
+            bank::rect metal4 [expr {$x - 0.2}] 0.0 [expr {$x + 0.2}] [expr {$yStep + 0.2}]
             lappend ports $net metal4 [expr {$x - 0.2}] 0.0 [expr {$x + 0.2}] 0.6
         }
     } else {
@@ -621,6 +667,11 @@ proc bank::draw {name fixed nfinger pfinger} {
             foreach key [list $group $token half_$half] { lappend sum($key) [list $x [expr {$r * $row_pitch}]] }
             incr r
         }
+    }
+    foreach item $::bank::extra {
+        lassign $item token x r
+        regexp {^(F)([pn])$} $token -> group half
+        foreach key [list $group $token half_$half] { lappend sum($key) [list $x [expr {$r * $row_pitch}]] }
     }
     foreach key [lsort [array names sum]] {
         set n [llength $sum($key)]
