@@ -86,25 +86,25 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=Cbpband W=4.6 L=4.6 MF=24 mode
 C {devices/lab_pin.sym} 300 -30 0 0 {name=l43 lab=tpband}
 C {devices/lab_pin.sym} 300 30 0 0 {name=l44 lab=bpband}
 T {band part, 24 Cu, cut while band2 is high} 340 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 450 0 0 0 {name=Mtnpband L=0.15 W=2 nf=1 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 450 0 0 0 {name=Mtnpband L=0.15 W=1.6 nf=1 mult=6 ad=0.464 as=0.464 pd=3.78 ps=3.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 470 -30 0 0 {name=l45 lab=von}
 C {devices/lab_pin.sym} 470 30 0 0 {name=l46 lab=tpband}
 C {devices/lab_pin.sym} 430 0 0 0 {name=l47 lab=band2b}
 C {devices/lab_pin.sym} 470 0 0 0 {name=l48 lab=vss}
-T {2.0u lvt, one device for four Cu, about 40 MHz at ss_cold, vx is slow} 490 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=Mtppband L=0.35 W=1.25 nf=1 mult=6 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {1.6u lvt, one device for four Cu, about 34 MHz at ss_cold, vx is slow} 490 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=Mtppband L=0.35 W=1 nf=1 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l49 lab=tpband}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l50 lab=von}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l51 lab=band2}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l52 lab=vdd}
-T {1.25u for four Cu at the lvt minimum L, carries the upper swing} 640 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 450 300 0 0 {name=Mbnpband L=0.15 W=2 nf=1 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {1.0u for four Cu at the lvt minimum L, carries the upper swing} 640 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 450 300 0 0 {name=Mbnpband L=0.15 W=1.6 nf=1 mult=6 ad=0.464 as=0.464 pd=3.78 ps=3.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 470 270 0 0 {name=l53 lab=vxp}
 C {devices/lab_pin.sym} 470 330 0 0 {name=l54 lab=bpband}
 C {devices/lab_pin.sym} 430 300 0 0 {name=l55 lab=band2b}
 C {devices/lab_pin.sym} 470 300 0 0 {name=l56 lab=vss}
 T {bottom plate, same as the top switch} 490 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 300 0 0 {name=Mbppband L=0.35 W=1.25 nf=1 mult=6 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 300 0 0 {name=Mbppband L=0.35 W=1 nf=1 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 270 0 0 {name=l57 lab=bpband}
 C {devices/lab_pin.sym} 620 330 0 0 {name=l58 lab=vxp}
 C {devices/lab_pin.sym} 580 300 0 0 {name=l59 lab=band2}
@@ -126,25 +126,25 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=Cbp0 W=4.6 L=4.6 MF=4 model=c
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=l69 lab=tp0}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=l70 lab=bp0}
 T {bit 0, 4 Cu} 1240 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1350 0 0 0 {name=Mtnp0 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1350 0 0 0 {name=Mtnp0 L=0.15 W=1.6 nf=1 mult=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1370 -30 0 0 {name=l71 lab=von}
 C {devices/lab_pin.sym} 1370 30 0 0 {name=l72 lab=tp0}
 C {devices/lab_pin.sym} 1330 0 0 0 {name=l73 lab=c2[0]}
 C {devices/lab_pin.sym} 1370 0 0 0 {name=l74 lab=vss}
-T {2.0u lvt, one device for four Cu, about 40 MHz at ss_cold, vx is slow} 1390 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 0 0 0 {name=Mtpp0 L=0.35 W=1.25 nf=1 mult=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {1.6u lvt, one device for four Cu, about 34 MHz at ss_cold, vx is slow} 1390 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 0 0 0 {name=Mtpp0 L=0.35 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -30 0 0 {name=l75 lab=tp0}
 C {devices/lab_pin.sym} 1520 30 0 0 {name=l76 lab=von}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l77 lab=c2b0}
 C {devices/lab_pin.sym} 1520 0 0 0 {name=l78 lab=vdd}
-T {1.25u for four Cu at the lvt minimum L, carries the upper swing} 1540 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1350 300 0 0 {name=Mbnp0 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {1.0u for four Cu at the lvt minimum L, carries the upper swing} 1540 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1350 300 0 0 {name=Mbnp0 L=0.15 W=1.6 nf=1 mult=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1370 270 0 0 {name=l79 lab=vxp}
 C {devices/lab_pin.sym} 1370 330 0 0 {name=l80 lab=bp0}
 C {devices/lab_pin.sym} 1330 300 0 0 {name=l81 lab=c2[0]}
 C {devices/lab_pin.sym} 1370 300 0 0 {name=l82 lab=vss}
 T {bottom plate, same as the top switch} 1390 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 300 0 0 {name=Mbpp0 L=0.35 W=1.25 nf=1 mult=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 300 0 0 {name=Mbpp0 L=0.35 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 270 0 0 {name=l83 lab=bp0}
 C {devices/lab_pin.sym} 1520 330 0 0 {name=l84 lab=vxp}
 C {devices/lab_pin.sym} 1480 300 0 0 {name=l85 lab=c2b0}
@@ -166,25 +166,25 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 0 0 0 {name=Cbp1 W=4.6 L=4.6 MF=8 model=c
 C {devices/lab_pin.sym} 2100 -30 0 0 {name=l95 lab=tp1}
 C {devices/lab_pin.sym} 2100 30 0 0 {name=l96 lab=bp1}
 T {bit 1, 8 Cu} 2140 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2250 0 0 0 {name=Mtnp1 L=0.15 W=2 nf=1 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2250 0 0 0 {name=Mtnp1 L=0.15 W=1.6 nf=1 mult=2 ad=0.464 as=0.464 pd=3.78 ps=3.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2270 -30 0 0 {name=l97 lab=von}
 C {devices/lab_pin.sym} 2270 30 0 0 {name=l98 lab=tp1}
 C {devices/lab_pin.sym} 2230 0 0 0 {name=l99 lab=c2[1]}
 C {devices/lab_pin.sym} 2270 0 0 0 {name=l100 lab=vss}
-T {2.0u lvt, one device for four Cu, about 40 MHz at ss_cold, vx is slow} 2290 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 0 0 0 {name=Mtpp1 L=0.35 W=1.25 nf=1 mult=2 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {1.6u lvt, one device for four Cu, about 34 MHz at ss_cold, vx is slow} 2290 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 0 0 0 {name=Mtpp1 L=0.35 W=1 nf=1 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2420 -30 0 0 {name=l101 lab=tp1}
 C {devices/lab_pin.sym} 2420 30 0 0 {name=l102 lab=von}
 C {devices/lab_pin.sym} 2380 0 0 0 {name=l103 lab=c2b1}
 C {devices/lab_pin.sym} 2420 0 0 0 {name=l104 lab=vdd}
-T {1.25u for four Cu at the lvt minimum L, carries the upper swing} 2440 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2250 300 0 0 {name=Mbnp1 L=0.15 W=2 nf=1 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {1.0u for four Cu at the lvt minimum L, carries the upper swing} 2440 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2250 300 0 0 {name=Mbnp1 L=0.15 W=1.6 nf=1 mult=2 ad=0.464 as=0.464 pd=3.78 ps=3.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2270 270 0 0 {name=l105 lab=vxp}
 C {devices/lab_pin.sym} 2270 330 0 0 {name=l106 lab=bp1}
 C {devices/lab_pin.sym} 2230 300 0 0 {name=l107 lab=c2[1]}
 C {devices/lab_pin.sym} 2270 300 0 0 {name=l108 lab=vss}
 T {bottom plate, same as the top switch} 2290 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 300 0 0 {name=Mbpp1 L=0.35 W=1.25 nf=1 mult=2 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 300 0 0 {name=Mbpp1 L=0.35 W=1 nf=1 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2420 270 0 0 {name=l109 lab=bp1}
 C {devices/lab_pin.sym} 2420 330 0 0 {name=l110 lab=vxp}
 C {devices/lab_pin.sym} 2380 300 0 0 {name=l111 lab=c2b1}
@@ -206,25 +206,25 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 0 0 0 {name=Cbp2 W=4.6 L=4.6 MF=16 model=
 C {devices/lab_pin.sym} 3000 -30 0 0 {name=l121 lab=tp2}
 C {devices/lab_pin.sym} 3000 30 0 0 {name=l122 lab=bp2}
 T {bit 2, 16 Cu} 3040 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3150 0 0 0 {name=Mtnp2 L=0.15 W=2 nf=1 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3150 0 0 0 {name=Mtnp2 L=0.15 W=1.6 nf=1 mult=4 ad=0.464 as=0.464 pd=3.78 ps=3.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3170 -30 0 0 {name=l123 lab=von}
 C {devices/lab_pin.sym} 3170 30 0 0 {name=l124 lab=tp2}
 C {devices/lab_pin.sym} 3130 0 0 0 {name=l125 lab=c2[2]}
 C {devices/lab_pin.sym} 3170 0 0 0 {name=l126 lab=vss}
-T {2.0u lvt, one device for four Cu, about 40 MHz at ss_cold, vx is slow} 3190 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3300 0 0 0 {name=Mtpp2 L=0.35 W=1.25 nf=1 mult=4 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {1.6u lvt, one device for four Cu, about 34 MHz at ss_cold, vx is slow} 3190 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3300 0 0 0 {name=Mtpp2 L=0.35 W=1 nf=1 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3320 -30 0 0 {name=l127 lab=tp2}
 C {devices/lab_pin.sym} 3320 30 0 0 {name=l128 lab=von}
 C {devices/lab_pin.sym} 3280 0 0 0 {name=l129 lab=c2b2}
 C {devices/lab_pin.sym} 3320 0 0 0 {name=l130 lab=vdd}
-T {1.25u for four Cu at the lvt minimum L, carries the upper swing} 3340 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3150 300 0 0 {name=Mbnp2 L=0.15 W=2 nf=1 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {1.0u for four Cu at the lvt minimum L, carries the upper swing} 3340 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3150 300 0 0 {name=Mbnp2 L=0.15 W=1.6 nf=1 mult=4 ad=0.464 as=0.464 pd=3.78 ps=3.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3170 270 0 0 {name=l131 lab=vxp}
 C {devices/lab_pin.sym} 3170 330 0 0 {name=l132 lab=bp2}
 C {devices/lab_pin.sym} 3130 300 0 0 {name=l133 lab=c2[2]}
 C {devices/lab_pin.sym} 3170 300 0 0 {name=l134 lab=vss}
 T {bottom plate, same as the top switch} 3190 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3300 300 0 0 {name=Mbpp2 L=0.35 W=1.25 nf=1 mult=4 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3300 300 0 0 {name=Mbpp2 L=0.35 W=1 nf=1 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3320 270 0 0 {name=l135 lab=bp2}
 C {devices/lab_pin.sym} 3320 330 0 0 {name=l136 lab=vxp}
 C {devices/lab_pin.sym} 3280 300 0 0 {name=l137 lab=c2b2}
@@ -246,25 +246,25 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3900 0 0 0 {name=Cbp3 W=4.6 L=4.6 MF=32 model=
 C {devices/lab_pin.sym} 3900 -30 0 0 {name=l147 lab=tp3}
 C {devices/lab_pin.sym} 3900 30 0 0 {name=l148 lab=bp3}
 T {bit 3, 32 Cu} 3940 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 4050 0 0 0 {name=Mtnp3 L=0.15 W=2 nf=1 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4050 0 0 0 {name=Mtnp3 L=0.15 W=1.6 nf=1 mult=8 ad=0.464 as=0.464 pd=3.78 ps=3.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 4070 -30 0 0 {name=l149 lab=von}
 C {devices/lab_pin.sym} 4070 30 0 0 {name=l150 lab=tp3}
 C {devices/lab_pin.sym} 4030 0 0 0 {name=l151 lab=c2[3]}
 C {devices/lab_pin.sym} 4070 0 0 0 {name=l152 lab=vss}
-T {2.0u lvt, one device for four Cu, about 40 MHz at ss_cold, vx is slow} 4090 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4200 0 0 0 {name=Mtpp3 L=0.35 W=1.25 nf=1 mult=8 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {1.6u lvt, one device for four Cu, about 34 MHz at ss_cold, vx is slow} 4090 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4200 0 0 0 {name=Mtpp3 L=0.35 W=1 nf=1 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 4220 -30 0 0 {name=l153 lab=tp3}
 C {devices/lab_pin.sym} 4220 30 0 0 {name=l154 lab=von}
 C {devices/lab_pin.sym} 4180 0 0 0 {name=l155 lab=c2b3}
 C {devices/lab_pin.sym} 4220 0 0 0 {name=l156 lab=vdd}
-T {1.25u for four Cu at the lvt minimum L, carries the upper swing} 4240 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 4050 300 0 0 {name=Mbnp3 L=0.15 W=2 nf=1 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {1.0u for four Cu at the lvt minimum L, carries the upper swing} 4240 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4050 300 0 0 {name=Mbnp3 L=0.15 W=1.6 nf=1 mult=8 ad=0.464 as=0.464 pd=3.78 ps=3.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 4070 270 0 0 {name=l157 lab=vxp}
 C {devices/lab_pin.sym} 4070 330 0 0 {name=l158 lab=bp3}
 C {devices/lab_pin.sym} 4030 300 0 0 {name=l159 lab=c2[3]}
 C {devices/lab_pin.sym} 4070 300 0 0 {name=l160 lab=vss}
 T {bottom plate, same as the top switch} 4090 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4200 300 0 0 {name=Mbpp3 L=0.35 W=1.25 nf=1 mult=8 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4200 300 0 0 {name=Mbpp3 L=0.35 W=1 nf=1 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 4220 270 0 0 {name=l161 lab=bp3}
 C {devices/lab_pin.sym} 4220 330 0 0 {name=l162 lab=vxp}
 C {devices/lab_pin.sym} 4180 300 0 0 {name=l163 lab=c2b3}
@@ -291,25 +291,25 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1400 0 0 {name=Cbnband W=4.6 L=4.6 MF=24 m
 C {devices/lab_pin.sym} 300 1370 0 0 {name=l175 lab=tnband}
 C {devices/lab_pin.sym} 300 1430 0 0 {name=l176 lab=bnband}
 T {band part, 24 Cu, cut while band2 is high} 340 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 450 1400 0 0 {name=Mtnnband L=0.15 W=2 nf=1 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 450 1400 0 0 {name=Mtnnband L=0.15 W=1.6 nf=1 mult=6 ad=0.464 as=0.464 pd=3.78 ps=3.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 470 1370 0 0 {name=l177 lab=vop}
 C {devices/lab_pin.sym} 470 1430 0 0 {name=l178 lab=tnband}
 C {devices/lab_pin.sym} 430 1400 0 0 {name=l179 lab=band2b}
 C {devices/lab_pin.sym} 470 1400 0 0 {name=l180 lab=vss}
-T {2.0u lvt, one device for four Cu, about 40 MHz at ss_cold, vx is slow} 490 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1400 0 0 {name=Mtpnband L=0.35 W=1.25 nf=1 mult=6 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {1.6u lvt, one device for four Cu, about 34 MHz at ss_cold, vx is slow} 490 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1400 0 0 {name=Mtpnband L=0.35 W=1 nf=1 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 1370 0 0 {name=l181 lab=tnband}
 C {devices/lab_pin.sym} 620 1430 0 0 {name=l182 lab=vop}
 C {devices/lab_pin.sym} 580 1400 0 0 {name=l183 lab=band2}
 C {devices/lab_pin.sym} 620 1400 0 0 {name=l184 lab=vdd}
-T {1.25u for four Cu at the lvt minimum L, carries the upper swing} 640 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 450 1700 0 0 {name=Mbnnband L=0.15 W=2 nf=1 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {1.0u for four Cu at the lvt minimum L, carries the upper swing} 640 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 450 1700 0 0 {name=Mbnnband L=0.15 W=1.6 nf=1 mult=6 ad=0.464 as=0.464 pd=3.78 ps=3.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 470 1670 0 0 {name=l185 lab=vxn}
 C {devices/lab_pin.sym} 470 1730 0 0 {name=l186 lab=bnband}
 C {devices/lab_pin.sym} 430 1700 0 0 {name=l187 lab=band2b}
 C {devices/lab_pin.sym} 470 1700 0 0 {name=l188 lab=vss}
 T {bottom plate, same as the top switch} 490 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1700 0 0 {name=Mbpnband L=0.35 W=1.25 nf=1 mult=6 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1700 0 0 {name=Mbpnband L=0.35 W=1 nf=1 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 1670 0 0 {name=l189 lab=bnband}
 C {devices/lab_pin.sym} 620 1730 0 0 {name=l190 lab=vxn}
 C {devices/lab_pin.sym} 580 1700 0 0 {name=l191 lab=band2}
@@ -331,25 +331,25 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1400 0 0 {name=Cbn0 W=4.6 L=4.6 MF=4 mode
 C {devices/lab_pin.sym} 1200 1370 0 0 {name=l201 lab=tn0}
 C {devices/lab_pin.sym} 1200 1430 0 0 {name=l202 lab=bn0}
 T {bit 0, 4 Cu} 1240 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1350 1400 0 0 {name=Mtnn0 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1350 1400 0 0 {name=Mtnn0 L=0.15 W=1.6 nf=1 mult=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1370 1370 0 0 {name=l203 lab=vop}
 C {devices/lab_pin.sym} 1370 1430 0 0 {name=l204 lab=tn0}
 C {devices/lab_pin.sym} 1330 1400 0 0 {name=l205 lab=c2[0]}
 C {devices/lab_pin.sym} 1370 1400 0 0 {name=l206 lab=vss}
-T {2.0u lvt, one device for four Cu, about 40 MHz at ss_cold, vx is slow} 1390 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 1400 0 0 {name=Mtpn0 L=0.35 W=1.25 nf=1 mult=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {1.6u lvt, one device for four Cu, about 34 MHz at ss_cold, vx is slow} 1390 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 1400 0 0 {name=Mtpn0 L=0.35 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 1370 0 0 {name=l207 lab=tn0}
 C {devices/lab_pin.sym} 1520 1430 0 0 {name=l208 lab=vop}
 C {devices/lab_pin.sym} 1480 1400 0 0 {name=l209 lab=c2b0}
 C {devices/lab_pin.sym} 1520 1400 0 0 {name=l210 lab=vdd}
-T {1.25u for four Cu at the lvt minimum L, carries the upper swing} 1540 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1350 1700 0 0 {name=Mbnn0 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {1.0u for four Cu at the lvt minimum L, carries the upper swing} 1540 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1350 1700 0 0 {name=Mbnn0 L=0.15 W=1.6 nf=1 mult=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1370 1670 0 0 {name=l211 lab=vxn}
 C {devices/lab_pin.sym} 1370 1730 0 0 {name=l212 lab=bn0}
 C {devices/lab_pin.sym} 1330 1700 0 0 {name=l213 lab=c2[0]}
 C {devices/lab_pin.sym} 1370 1700 0 0 {name=l214 lab=vss}
 T {bottom plate, same as the top switch} 1390 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 1700 0 0 {name=Mbpn0 L=0.35 W=1.25 nf=1 mult=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 1700 0 0 {name=Mbpn0 L=0.35 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 1670 0 0 {name=l215 lab=bn0}
 C {devices/lab_pin.sym} 1520 1730 0 0 {name=l216 lab=vxn}
 C {devices/lab_pin.sym} 1480 1700 0 0 {name=l217 lab=c2b0}
@@ -371,25 +371,25 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1400 0 0 {name=Cbn1 W=4.6 L=4.6 MF=8 mode
 C {devices/lab_pin.sym} 2100 1370 0 0 {name=l227 lab=tn1}
 C {devices/lab_pin.sym} 2100 1430 0 0 {name=l228 lab=bn1}
 T {bit 1, 8 Cu} 2140 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2250 1400 0 0 {name=Mtnn1 L=0.15 W=2 nf=1 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2250 1400 0 0 {name=Mtnn1 L=0.15 W=1.6 nf=1 mult=2 ad=0.464 as=0.464 pd=3.78 ps=3.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2270 1370 0 0 {name=l229 lab=vop}
 C {devices/lab_pin.sym} 2270 1430 0 0 {name=l230 lab=tn1}
 C {devices/lab_pin.sym} 2230 1400 0 0 {name=l231 lab=c2[1]}
 C {devices/lab_pin.sym} 2270 1400 0 0 {name=l232 lab=vss}
-T {2.0u lvt, one device for four Cu, about 40 MHz at ss_cold, vx is slow} 2290 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 1400 0 0 {name=Mtpn1 L=0.35 W=1.25 nf=1 mult=2 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {1.6u lvt, one device for four Cu, about 34 MHz at ss_cold, vx is slow} 2290 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 1400 0 0 {name=Mtpn1 L=0.35 W=1 nf=1 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2420 1370 0 0 {name=l233 lab=tn1}
 C {devices/lab_pin.sym} 2420 1430 0 0 {name=l234 lab=vop}
 C {devices/lab_pin.sym} 2380 1400 0 0 {name=l235 lab=c2b1}
 C {devices/lab_pin.sym} 2420 1400 0 0 {name=l236 lab=vdd}
-T {1.25u for four Cu at the lvt minimum L, carries the upper swing} 2440 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2250 1700 0 0 {name=Mbnn1 L=0.15 W=2 nf=1 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {1.0u for four Cu at the lvt minimum L, carries the upper swing} 2440 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2250 1700 0 0 {name=Mbnn1 L=0.15 W=1.6 nf=1 mult=2 ad=0.464 as=0.464 pd=3.78 ps=3.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2270 1670 0 0 {name=l237 lab=vxn}
 C {devices/lab_pin.sym} 2270 1730 0 0 {name=l238 lab=bn1}
 C {devices/lab_pin.sym} 2230 1700 0 0 {name=l239 lab=c2[1]}
 C {devices/lab_pin.sym} 2270 1700 0 0 {name=l240 lab=vss}
 T {bottom plate, same as the top switch} 2290 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 1700 0 0 {name=Mbpn1 L=0.35 W=1.25 nf=1 mult=2 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 1700 0 0 {name=Mbpn1 L=0.35 W=1 nf=1 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2420 1670 0 0 {name=l241 lab=bn1}
 C {devices/lab_pin.sym} 2420 1730 0 0 {name=l242 lab=vxn}
 C {devices/lab_pin.sym} 2380 1700 0 0 {name=l243 lab=c2b1}
@@ -411,25 +411,25 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 1400 0 0 {name=Cbn2 W=4.6 L=4.6 MF=16 mod
 C {devices/lab_pin.sym} 3000 1370 0 0 {name=l253 lab=tn2}
 C {devices/lab_pin.sym} 3000 1430 0 0 {name=l254 lab=bn2}
 T {bit 2, 16 Cu} 3040 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3150 1400 0 0 {name=Mtnn2 L=0.15 W=2 nf=1 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3150 1400 0 0 {name=Mtnn2 L=0.15 W=1.6 nf=1 mult=4 ad=0.464 as=0.464 pd=3.78 ps=3.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3170 1370 0 0 {name=l255 lab=vop}
 C {devices/lab_pin.sym} 3170 1430 0 0 {name=l256 lab=tn2}
 C {devices/lab_pin.sym} 3130 1400 0 0 {name=l257 lab=c2[2]}
 C {devices/lab_pin.sym} 3170 1400 0 0 {name=l258 lab=vss}
-T {2.0u lvt, one device for four Cu, about 40 MHz at ss_cold, vx is slow} 3190 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3300 1400 0 0 {name=Mtpn2 L=0.35 W=1.25 nf=1 mult=4 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {1.6u lvt, one device for four Cu, about 34 MHz at ss_cold, vx is slow} 3190 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3300 1400 0 0 {name=Mtpn2 L=0.35 W=1 nf=1 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3320 1370 0 0 {name=l259 lab=tn2}
 C {devices/lab_pin.sym} 3320 1430 0 0 {name=l260 lab=vop}
 C {devices/lab_pin.sym} 3280 1400 0 0 {name=l261 lab=c2b2}
 C {devices/lab_pin.sym} 3320 1400 0 0 {name=l262 lab=vdd}
-T {1.25u for four Cu at the lvt minimum L, carries the upper swing} 3340 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3150 1700 0 0 {name=Mbnn2 L=0.15 W=2 nf=1 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {1.0u for four Cu at the lvt minimum L, carries the upper swing} 3340 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3150 1700 0 0 {name=Mbnn2 L=0.15 W=1.6 nf=1 mult=4 ad=0.464 as=0.464 pd=3.78 ps=3.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3170 1670 0 0 {name=l263 lab=vxn}
 C {devices/lab_pin.sym} 3170 1730 0 0 {name=l264 lab=bn2}
 C {devices/lab_pin.sym} 3130 1700 0 0 {name=l265 lab=c2[2]}
 C {devices/lab_pin.sym} 3170 1700 0 0 {name=l266 lab=vss}
 T {bottom plate, same as the top switch} 3190 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3300 1700 0 0 {name=Mbpn2 L=0.35 W=1.25 nf=1 mult=4 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3300 1700 0 0 {name=Mbpn2 L=0.35 W=1 nf=1 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3320 1670 0 0 {name=l267 lab=bn2}
 C {devices/lab_pin.sym} 3320 1730 0 0 {name=l268 lab=vxn}
 C {devices/lab_pin.sym} 3280 1700 0 0 {name=l269 lab=c2b2}
@@ -451,25 +451,25 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3900 1400 0 0 {name=Cbn3 W=4.6 L=4.6 MF=32 mod
 C {devices/lab_pin.sym} 3900 1370 0 0 {name=l279 lab=tn3}
 C {devices/lab_pin.sym} 3900 1430 0 0 {name=l280 lab=bn3}
 T {bit 3, 32 Cu} 3940 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 4050 1400 0 0 {name=Mtnn3 L=0.15 W=2 nf=1 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4050 1400 0 0 {name=Mtnn3 L=0.15 W=1.6 nf=1 mult=8 ad=0.464 as=0.464 pd=3.78 ps=3.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 4070 1370 0 0 {name=l281 lab=vop}
 C {devices/lab_pin.sym} 4070 1430 0 0 {name=l282 lab=tn3}
 C {devices/lab_pin.sym} 4030 1400 0 0 {name=l283 lab=c2[3]}
 C {devices/lab_pin.sym} 4070 1400 0 0 {name=l284 lab=vss}
-T {2.0u lvt, one device for four Cu, about 40 MHz at ss_cold, vx is slow} 4090 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4200 1400 0 0 {name=Mtpn3 L=0.35 W=1.25 nf=1 mult=8 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {1.6u lvt, one device for four Cu, about 34 MHz at ss_cold, vx is slow} 4090 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4200 1400 0 0 {name=Mtpn3 L=0.35 W=1 nf=1 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 4220 1370 0 0 {name=l285 lab=tn3}
 C {devices/lab_pin.sym} 4220 1430 0 0 {name=l286 lab=vop}
 C {devices/lab_pin.sym} 4180 1400 0 0 {name=l287 lab=c2b3}
 C {devices/lab_pin.sym} 4220 1400 0 0 {name=l288 lab=vdd}
-T {1.25u for four Cu at the lvt minimum L, carries the upper swing} 4240 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 4050 1700 0 0 {name=Mbnn3 L=0.15 W=2 nf=1 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {1.0u for four Cu at the lvt minimum L, carries the upper swing} 4240 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4050 1700 0 0 {name=Mbnn3 L=0.15 W=1.6 nf=1 mult=8 ad=0.464 as=0.464 pd=3.78 ps=3.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 4070 1670 0 0 {name=l289 lab=vxn}
 C {devices/lab_pin.sym} 4070 1730 0 0 {name=l290 lab=bn3}
 C {devices/lab_pin.sym} 4030 1700 0 0 {name=l291 lab=c2[3]}
 C {devices/lab_pin.sym} 4070 1700 0 0 {name=l292 lab=vss}
 T {bottom plate, same as the top switch} 4090 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4200 1700 0 0 {name=Mbpn3 L=0.35 W=1.25 nf=1 mult=8 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4200 1700 0 0 {name=Mbpn3 L=0.35 W=1 nf=1 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 4220 1670 0 0 {name=l293 lab=bn3}
 C {devices/lab_pin.sym} 4220 1730 0 0 {name=l294 lab=vxn}
 C {devices/lab_pin.sym} 4180 1700 0 0 {name=l295 lab=c2b3}

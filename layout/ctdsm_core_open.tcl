@@ -2,7 +2,7 @@ source layout/bank_array.tcl
 
 # PLACEMENT (um, x = 0 on the mirror axis, cell origins)
 # bank_c3 is turned upside down so that its array lies on bank_c2's rows and its buses face lf_res.
-set c2_plan [shared::plan 2.0]
+set c2_plan [shared::plan 1.6]
 set c3_plan [shared::plan 1.8]
 set bank_edge 134.91          ;# |x| of both banks' outline
 set bank_c3_y [expr {[dict get $c2_plan mid] + [dict get $c3_plan mid]}]
