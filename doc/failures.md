@@ -171,3 +171,22 @@ Each entry is a failure met while building, with its cause and the fix taken.
 - Failure: the plan put an lvt NMOS at 2.5 to 3.4 kOhm um at mid-rail, but the schematic reads 31.7 kOhm um for nfet_01v8_lvt (L 0.15 um) and 25.2 kOhm um for pfet_01v8_lvt (L 0.35 um) at ss_cold with both terminals at 0.9 V, so a 500 MHz corner takes about ten times the width that the plan expected.
 - Cause: with the body at vss, the NMOS at 0.9 V source has about 0.1 V of overdrive from a 1.71 V gate at -20 C, and the PMOS sees the same from the other side.
 - Fix: 5.5 um NMOS and 2.5 um PMOS a unit in bank_c3 (corners 638 to 685 MHz at ss_cold, schematic AC run of each bank) and 1.2 um and 0.75 um in bank_c2 (103 MHz). In the same run the switches and plates add 0.20 to 0.46 pF to each vo for each bank at tt (codes 0 to 15). This is a load that the UGB budget has to carry, and it is not fixed here.
+
+## Resonator Q following the bank code
+- Failure: on the extraction of the second-pass banks, Q fell from 22.3 at tt to 9.7 at ss_cold, and at ff_hot the resonance fit found no stable pole pair. At tt alone, codes 2, 6 and 12 read Q 10.2, 22.3 and no stable pair (`signoff sim signoff/ctdsm.toml loop --corner tt --at code=2,6,12`, run folder `build/rescue/codes_tt`), so the corners only followed their codes.
+- Cause: two parts of the cancellation did not scale with the code. The opamp's finite bandwidth adds about Gg/wu to C3 at every code (R3 takes it out at one code only), which left the low codes under-cancelled. And where C2's and C3's columns meet, C2's bit-3 top-plate track (the other half's vo) ran 0.4 um from C3's bit-2 top-plate track (vg), 7.4 fF that took from C3 once both bits were in, which over-cancelled codes 12 to 15.
+- Fix: the channel where the two banks' top-plate tracks meet is 1.2 um wider (taken from the centre channel, so the array keeps its outline) and carries a vss track between them. C2's fixed part has 21 units instead of 20 (a ring unit of row -7 joined to the nearest fixed track). R3 was then set for Q. At tt the same codes read Q 12.2, 16.3 and 26.6 with R3 at 11.77 kOhm (`build/rescue/fix2_tt`). The extraction was summed net by net at every code to find the coupling (capacitance between the signal nets that each code switches in).
+
+## Bank switches sized past what the loop needs
+- Failure: the first lvt banks cost the loop its margin on the extraction: pm 60.9, 60.2 and 61.7 degrees and 55.6, 52.9 and 59.7 degrees at code 14 (tt, ss_cold, ff_hot), against 70.9 to 74.4 degrees for the first drawn core.
+- Cause: switches sized for a 500 MHz corner on C3 and 100 MHz on C2 put their junction and overlap capacitance on vo, vg and vx, and C2's vo side held as much switch width as C3's.
+- Fix: C3's switches are 1.8 um NMOS and 0.8 um PMOS (L 0.35) a unit, for a corner of about 210 MHz at ss_cold, and C2's are 1.6 um and 1.0 um for four units, about 34 MHz. The resistors were then scaled by 0.945 together (Rin = Rdac = 47.2 kOhm, R1 32.4 kOhm, R2 760 kOhm, R3 11.18 kOhm) to put the codes back at 6, 2 and 12. The trade, all on the extracted core at the table code (`signoff sim signoff/ctdsm.toml loop --corner tt,ss_cold,ff_hot --samples 10`, run folder `build/rescue/loop_final`):
+
+| Corner | ugb (MHz) | pm (deg) | ugb at code 14 (MHz) | pm at code 14 (deg) | Q | Q, lowest of 10 samples |
+|---|---|---|---|---|---|---|
+| tt | 229.7 | 68.2 | 189.2 | 64.1 | 27.3 | 15.1 |
+| ss_cold | 326.8 | 61.9 | 237.0 | 58.2 | 21.4 | 13.9 |
+| ff_hot | 193.3 | 70.0 | 177.9 | 68.0 | 13.3 | 9.5 |
+
+- With C2's switches at 2.0 um and 1.25 um (about 40 MHz) ss_cold read 56.8 degrees at code 14, so C2 was cut further. The trim search still finds codes 6, 2 and 12 at the three corners, and 2 and 13 at the crossings of fast, hot devices with high passives and of slow, cold devices with low passives.
+- Cost not fixed: the extracted bank_c3 alone at ss (1.71 V, -20 C) reads 1.3 fF more per cut unit at 10 MHz than at 10 kHz (3.7 % at code 0, 2.2 % at code 6, 0.1 % at code 14, with every unit in 0.2 % less). The minimum ties stop holding a cut plate at VCM near 10 MHz, so the cut units pass some current from vo to vg. It was read with a one-off ngspice deck on `build/extracted/bank_c3.spice` and not acted on.
