@@ -110,18 +110,18 @@ C {devices/lab_pin.sym} 620 330 0 0 {name=l58 lab=vxp}
 C {devices/lab_pin.sym} 580 300 0 0 {name=l59 lab=band2}
 C {devices/lab_pin.sym} 620 300 0 0 {name=l60 lab=vdd}
 T {bottom plate, same as the top switch} 640 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 750 0 0 0 {name=Mtzpband L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 750 0 0 0 {name=Mtzpband L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 770 -30 0 0 {name=l61 lab=tpband}
 C {devices/lab_pin.sym} 770 30 0 0 {name=l62 lab=vcm}
 C {devices/lab_pin.sym} 730 0 0 0 {name=l63 lab=band2}
 C {devices/lab_pin.sym} 770 0 0 0 {name=l64 lab=vss}
-T {minimum, ties a cut plate to VCM at DC} 790 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 750 300 0 0 {name=Mbzpband L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {1u lvt, since a standard-Vt tie is barely on at ss_cold with its source at VCM and lets a cut plate float by 10 MHz} 790 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 750 300 0 0 {name=Mbzpband L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 770 270 0 0 {name=l65 lab=bpband}
 C {devices/lab_pin.sym} 770 330 0 0 {name=l66 lab=vcm}
 C {devices/lab_pin.sym} 730 300 0 0 {name=l67 lab=band2}
 C {devices/lab_pin.sym} 770 300 0 0 {name=l68 lab=vss}
-T {minimum, ties a cut plate to VCM at DC} 790 250 0 0 0.2 0.2 {}
+T {1u lvt, since a standard-Vt tie is barely on at ss_cold with its source at VCM and lets a cut plate float by 10 MHz} 790 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=Cbp0 W=4.6 L=4.6 MF=4 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=l69 lab=tp0}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=l70 lab=bp0}
@@ -150,18 +150,18 @@ C {devices/lab_pin.sym} 1520 330 0 0 {name=l84 lab=vxp}
 C {devices/lab_pin.sym} 1480 300 0 0 {name=l85 lab=c2b0}
 C {devices/lab_pin.sym} 1520 300 0 0 {name=l86 lab=vdd}
 T {bottom plate, same as the top switch} 1540 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1650 0 0 0 {name=Mtzp0 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1650 0 0 0 {name=Mtzp0 L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1670 -30 0 0 {name=l87 lab=tp0}
 C {devices/lab_pin.sym} 1670 30 0 0 {name=l88 lab=vcm}
 C {devices/lab_pin.sym} 1630 0 0 0 {name=l89 lab=c2b0}
 C {devices/lab_pin.sym} 1670 0 0 0 {name=l90 lab=vss}
-T {minimum, ties a cut plate to VCM at DC} 1690 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1650 300 0 0 {name=Mbzp0 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {1u lvt, since a standard-Vt tie is barely on at ss_cold with its source at VCM and lets a cut plate float by 10 MHz} 1690 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1650 300 0 0 {name=Mbzp0 L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1670 270 0 0 {name=l91 lab=bp0}
 C {devices/lab_pin.sym} 1670 330 0 0 {name=l92 lab=vcm}
 C {devices/lab_pin.sym} 1630 300 0 0 {name=l93 lab=c2b0}
 C {devices/lab_pin.sym} 1670 300 0 0 {name=l94 lab=vss}
-T {minimum, ties a cut plate to VCM at DC} 1690 250 0 0 0.2 0.2 {}
+T {1u lvt, since a standard-Vt tie is barely on at ss_cold with its source at VCM and lets a cut plate float by 10 MHz} 1690 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 0 0 0 {name=Cbp1 W=4.6 L=4.6 MF=8 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 -30 0 0 {name=l95 lab=tp1}
 C {devices/lab_pin.sym} 2100 30 0 0 {name=l96 lab=bp1}
@@ -190,18 +190,18 @@ C {devices/lab_pin.sym} 2420 330 0 0 {name=l110 lab=vxp}
 C {devices/lab_pin.sym} 2380 300 0 0 {name=l111 lab=c2b1}
 C {devices/lab_pin.sym} 2420 300 0 0 {name=l112 lab=vdd}
 T {bottom plate, same as the top switch} 2440 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2550 0 0 0 {name=Mtzp1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2550 0 0 0 {name=Mtzp1 L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2570 -30 0 0 {name=l113 lab=tp1}
 C {devices/lab_pin.sym} 2570 30 0 0 {name=l114 lab=vcm}
 C {devices/lab_pin.sym} 2530 0 0 0 {name=l115 lab=c2b1}
 C {devices/lab_pin.sym} 2570 0 0 0 {name=l116 lab=vss}
-T {minimum, ties a cut plate to VCM at DC} 2590 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2550 300 0 0 {name=Mbzp1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {1u lvt, since a standard-Vt tie is barely on at ss_cold with its source at VCM and lets a cut plate float by 10 MHz} 2590 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2550 300 0 0 {name=Mbzp1 L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2570 270 0 0 {name=l117 lab=bp1}
 C {devices/lab_pin.sym} 2570 330 0 0 {name=l118 lab=vcm}
 C {devices/lab_pin.sym} 2530 300 0 0 {name=l119 lab=c2b1}
 C {devices/lab_pin.sym} 2570 300 0 0 {name=l120 lab=vss}
-T {minimum, ties a cut plate to VCM at DC} 2590 250 0 0 0.2 0.2 {}
+T {1u lvt, since a standard-Vt tie is barely on at ss_cold with its source at VCM and lets a cut plate float by 10 MHz} 2590 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 0 0 0 {name=Cbp2 W=4.6 L=4.6 MF=16 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 3000 -30 0 0 {name=l121 lab=tp2}
 C {devices/lab_pin.sym} 3000 30 0 0 {name=l122 lab=bp2}
@@ -230,18 +230,18 @@ C {devices/lab_pin.sym} 3320 330 0 0 {name=l136 lab=vxp}
 C {devices/lab_pin.sym} 3280 300 0 0 {name=l137 lab=c2b2}
 C {devices/lab_pin.sym} 3320 300 0 0 {name=l138 lab=vdd}
 T {bottom plate, same as the top switch} 3340 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3450 0 0 0 {name=Mtzp2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3450 0 0 0 {name=Mtzp2 L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3470 -30 0 0 {name=l139 lab=tp2}
 C {devices/lab_pin.sym} 3470 30 0 0 {name=l140 lab=vcm}
 C {devices/lab_pin.sym} 3430 0 0 0 {name=l141 lab=c2b2}
 C {devices/lab_pin.sym} 3470 0 0 0 {name=l142 lab=vss}
-T {minimum, ties a cut plate to VCM at DC} 3490 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3450 300 0 0 {name=Mbzp2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {1u lvt, since a standard-Vt tie is barely on at ss_cold with its source at VCM and lets a cut plate float by 10 MHz} 3490 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3450 300 0 0 {name=Mbzp2 L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3470 270 0 0 {name=l143 lab=bp2}
 C {devices/lab_pin.sym} 3470 330 0 0 {name=l144 lab=vcm}
 C {devices/lab_pin.sym} 3430 300 0 0 {name=l145 lab=c2b2}
 C {devices/lab_pin.sym} 3470 300 0 0 {name=l146 lab=vss}
-T {minimum, ties a cut plate to VCM at DC} 3490 250 0 0 0.2 0.2 {}
+T {1u lvt, since a standard-Vt tie is barely on at ss_cold with its source at VCM and lets a cut plate float by 10 MHz} 3490 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3900 0 0 0 {name=Cbp3 W=4.6 L=4.6 MF=32 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 3900 -30 0 0 {name=l147 lab=tp3}
 C {devices/lab_pin.sym} 3900 30 0 0 {name=l148 lab=bp3}
@@ -270,18 +270,18 @@ C {devices/lab_pin.sym} 4220 330 0 0 {name=l162 lab=vxp}
 C {devices/lab_pin.sym} 4180 300 0 0 {name=l163 lab=c2b3}
 C {devices/lab_pin.sym} 4220 300 0 0 {name=l164 lab=vdd}
 T {bottom plate, same as the top switch} 4240 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4350 0 0 0 {name=Mtzp3 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4350 0 0 0 {name=Mtzp3 L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 4370 -30 0 0 {name=l165 lab=tp3}
 C {devices/lab_pin.sym} 4370 30 0 0 {name=l166 lab=vcm}
 C {devices/lab_pin.sym} 4330 0 0 0 {name=l167 lab=c2b3}
 C {devices/lab_pin.sym} 4370 0 0 0 {name=l168 lab=vss}
-T {minimum, ties a cut plate to VCM at DC} 4390 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4350 300 0 0 {name=Mbzp3 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {1u lvt, since a standard-Vt tie is barely on at ss_cold with its source at VCM and lets a cut plate float by 10 MHz} 4390 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4350 300 0 0 {name=Mbzp3 L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 4370 270 0 0 {name=l169 lab=bp3}
 C {devices/lab_pin.sym} 4370 330 0 0 {name=l170 lab=vcm}
 C {devices/lab_pin.sym} 4330 300 0 0 {name=l171 lab=c2b3}
 C {devices/lab_pin.sym} 4370 300 0 0 {name=l172 lab=vss}
-T {minimum, ties a cut plate to VCM at DC} 4390 250 0 0 0.2 0.2 {}
+T {1u lvt, since a standard-Vt tie is barely on at ss_cold with its source at VCM and lets a cut plate float by 10 MHz} 4390 250 0 0 0.2 0.2 {}
 T {HALF N} 0 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1400 0 0 {name=Cfixn W=4.6 L=4.6 MF=21 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1370 0 0 {name=l173 lab=vop}
@@ -315,18 +315,18 @@ C {devices/lab_pin.sym} 620 1730 0 0 {name=l190 lab=vxn}
 C {devices/lab_pin.sym} 580 1700 0 0 {name=l191 lab=band2}
 C {devices/lab_pin.sym} 620 1700 0 0 {name=l192 lab=vdd}
 T {bottom plate, same as the top switch} 640 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 750 1400 0 0 {name=Mtznband L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 750 1400 0 0 {name=Mtznband L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 770 1370 0 0 {name=l193 lab=tnband}
 C {devices/lab_pin.sym} 770 1430 0 0 {name=l194 lab=vcm}
 C {devices/lab_pin.sym} 730 1400 0 0 {name=l195 lab=band2}
 C {devices/lab_pin.sym} 770 1400 0 0 {name=l196 lab=vss}
-T {minimum, ties a cut plate to VCM at DC} 790 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 750 1700 0 0 {name=Mbznband L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {1u lvt, since a standard-Vt tie is barely on at ss_cold with its source at VCM and lets a cut plate float by 10 MHz} 790 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 750 1700 0 0 {name=Mbznband L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 770 1670 0 0 {name=l197 lab=bnband}
 C {devices/lab_pin.sym} 770 1730 0 0 {name=l198 lab=vcm}
 C {devices/lab_pin.sym} 730 1700 0 0 {name=l199 lab=band2}
 C {devices/lab_pin.sym} 770 1700 0 0 {name=l200 lab=vss}
-T {minimum, ties a cut plate to VCM at DC} 790 1650 0 0 0.2 0.2 {}
+T {1u lvt, since a standard-Vt tie is barely on at ss_cold with its source at VCM and lets a cut plate float by 10 MHz} 790 1650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1400 0 0 {name=Cbn0 W=4.6 L=4.6 MF=4 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 1370 0 0 {name=l201 lab=tn0}
 C {devices/lab_pin.sym} 1200 1430 0 0 {name=l202 lab=bn0}
@@ -355,18 +355,18 @@ C {devices/lab_pin.sym} 1520 1730 0 0 {name=l216 lab=vxn}
 C {devices/lab_pin.sym} 1480 1700 0 0 {name=l217 lab=c2b0}
 C {devices/lab_pin.sym} 1520 1700 0 0 {name=l218 lab=vdd}
 T {bottom plate, same as the top switch} 1540 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1650 1400 0 0 {name=Mtzn0 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1650 1400 0 0 {name=Mtzn0 L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1670 1370 0 0 {name=l219 lab=tn0}
 C {devices/lab_pin.sym} 1670 1430 0 0 {name=l220 lab=vcm}
 C {devices/lab_pin.sym} 1630 1400 0 0 {name=l221 lab=c2b0}
 C {devices/lab_pin.sym} 1670 1400 0 0 {name=l222 lab=vss}
-T {minimum, ties a cut plate to VCM at DC} 1690 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1650 1700 0 0 {name=Mbzn0 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {1u lvt, since a standard-Vt tie is barely on at ss_cold with its source at VCM and lets a cut plate float by 10 MHz} 1690 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1650 1700 0 0 {name=Mbzn0 L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1670 1670 0 0 {name=l223 lab=bn0}
 C {devices/lab_pin.sym} 1670 1730 0 0 {name=l224 lab=vcm}
 C {devices/lab_pin.sym} 1630 1700 0 0 {name=l225 lab=c2b0}
 C {devices/lab_pin.sym} 1670 1700 0 0 {name=l226 lab=vss}
-T {minimum, ties a cut plate to VCM at DC} 1690 1650 0 0 0.2 0.2 {}
+T {1u lvt, since a standard-Vt tie is barely on at ss_cold with its source at VCM and lets a cut plate float by 10 MHz} 1690 1650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1400 0 0 {name=Cbn1 W=4.6 L=4.6 MF=8 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 1370 0 0 {name=l227 lab=tn1}
 C {devices/lab_pin.sym} 2100 1430 0 0 {name=l228 lab=bn1}
@@ -395,18 +395,18 @@ C {devices/lab_pin.sym} 2420 1730 0 0 {name=l242 lab=vxn}
 C {devices/lab_pin.sym} 2380 1700 0 0 {name=l243 lab=c2b1}
 C {devices/lab_pin.sym} 2420 1700 0 0 {name=l244 lab=vdd}
 T {bottom plate, same as the top switch} 2440 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2550 1400 0 0 {name=Mtzn1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2550 1400 0 0 {name=Mtzn1 L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2570 1370 0 0 {name=l245 lab=tn1}
 C {devices/lab_pin.sym} 2570 1430 0 0 {name=l246 lab=vcm}
 C {devices/lab_pin.sym} 2530 1400 0 0 {name=l247 lab=c2b1}
 C {devices/lab_pin.sym} 2570 1400 0 0 {name=l248 lab=vss}
-T {minimum, ties a cut plate to VCM at DC} 2590 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2550 1700 0 0 {name=Mbzn1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {1u lvt, since a standard-Vt tie is barely on at ss_cold with its source at VCM and lets a cut plate float by 10 MHz} 2590 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2550 1700 0 0 {name=Mbzn1 L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2570 1670 0 0 {name=l249 lab=bn1}
 C {devices/lab_pin.sym} 2570 1730 0 0 {name=l250 lab=vcm}
 C {devices/lab_pin.sym} 2530 1700 0 0 {name=l251 lab=c2b1}
 C {devices/lab_pin.sym} 2570 1700 0 0 {name=l252 lab=vss}
-T {minimum, ties a cut plate to VCM at DC} 2590 1650 0 0 0.2 0.2 {}
+T {1u lvt, since a standard-Vt tie is barely on at ss_cold with its source at VCM and lets a cut plate float by 10 MHz} 2590 1650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 1400 0 0 {name=Cbn2 W=4.6 L=4.6 MF=16 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 3000 1370 0 0 {name=l253 lab=tn2}
 C {devices/lab_pin.sym} 3000 1430 0 0 {name=l254 lab=bn2}
@@ -435,18 +435,18 @@ C {devices/lab_pin.sym} 3320 1730 0 0 {name=l268 lab=vxn}
 C {devices/lab_pin.sym} 3280 1700 0 0 {name=l269 lab=c2b2}
 C {devices/lab_pin.sym} 3320 1700 0 0 {name=l270 lab=vdd}
 T {bottom plate, same as the top switch} 3340 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3450 1400 0 0 {name=Mtzn2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3450 1400 0 0 {name=Mtzn2 L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3470 1370 0 0 {name=l271 lab=tn2}
 C {devices/lab_pin.sym} 3470 1430 0 0 {name=l272 lab=vcm}
 C {devices/lab_pin.sym} 3430 1400 0 0 {name=l273 lab=c2b2}
 C {devices/lab_pin.sym} 3470 1400 0 0 {name=l274 lab=vss}
-T {minimum, ties a cut plate to VCM at DC} 3490 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3450 1700 0 0 {name=Mbzn2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {1u lvt, since a standard-Vt tie is barely on at ss_cold with its source at VCM and lets a cut plate float by 10 MHz} 3490 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3450 1700 0 0 {name=Mbzn2 L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3470 1670 0 0 {name=l275 lab=bn2}
 C {devices/lab_pin.sym} 3470 1730 0 0 {name=l276 lab=vcm}
 C {devices/lab_pin.sym} 3430 1700 0 0 {name=l277 lab=c2b2}
 C {devices/lab_pin.sym} 3470 1700 0 0 {name=l278 lab=vss}
-T {minimum, ties a cut plate to VCM at DC} 3490 1650 0 0 0.2 0.2 {}
+T {1u lvt, since a standard-Vt tie is barely on at ss_cold with its source at VCM and lets a cut plate float by 10 MHz} 3490 1650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3900 1400 0 0 {name=Cbn3 W=4.6 L=4.6 MF=32 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 3900 1370 0 0 {name=l279 lab=tn3}
 C {devices/lab_pin.sym} 3900 1430 0 0 {name=l280 lab=bn3}
@@ -475,15 +475,15 @@ C {devices/lab_pin.sym} 4220 1730 0 0 {name=l294 lab=vxn}
 C {devices/lab_pin.sym} 4180 1700 0 0 {name=l295 lab=c2b3}
 C {devices/lab_pin.sym} 4220 1700 0 0 {name=l296 lab=vdd}
 T {bottom plate, same as the top switch} 4240 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4350 1400 0 0 {name=Mtzn3 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4350 1400 0 0 {name=Mtzn3 L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 4370 1370 0 0 {name=l297 lab=tn3}
 C {devices/lab_pin.sym} 4370 1430 0 0 {name=l298 lab=vcm}
 C {devices/lab_pin.sym} 4330 1400 0 0 {name=l299 lab=c2b3}
 C {devices/lab_pin.sym} 4370 1400 0 0 {name=l300 lab=vss}
-T {minimum, ties a cut plate to VCM at DC} 4390 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4350 1700 0 0 {name=Mbzn3 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {1u lvt, since a standard-Vt tie is barely on at ss_cold with its source at VCM and lets a cut plate float by 10 MHz} 4390 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4350 1700 0 0 {name=Mbzn3 L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 4370 1670 0 0 {name=l301 lab=bn3}
 C {devices/lab_pin.sym} 4370 1730 0 0 {name=l302 lab=vcm}
 C {devices/lab_pin.sym} 4330 1700 0 0 {name=l303 lab=c2b3}
 C {devices/lab_pin.sym} 4370 1700 0 0 {name=l304 lab=vss}
-T {minimum, ties a cut plate to VCM at DC} 4390 1650 0 0 0.2 0.2 {}
+T {1u lvt, since a standard-Vt tie is barely on at ss_cold with its source at VCM and lets a cut plate float by 10 MHz} 4390 1650 0 0 0.2 0.2 {}

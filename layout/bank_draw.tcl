@@ -229,7 +229,8 @@ proc bank::gate {group kind code} {
 #   fixed    plate nets of the fixed part: Tp Tn Bp Bn
 #   nfinger  model, width and length of one NMOS switch finger, one finger a C3 unit
 #   pfinger  the same for the PMOS
-proc bank::draw {name fixed nfinger pfinger} {
+#   tie      model, width and length of the VCM tie of a cut group's plate
+proc bank::draw {name fixed nfinger pfinger tie} {
     variable mos
     global row_pitch unit_half_x unit_half_y track_width bus_order contact_left mim_right
     set ::bank::cuts {}
@@ -244,7 +245,8 @@ proc bank::draw {name fixed nfinger pfinger} {
     set switchN [bank::make_mos ${name}_sn $model $w $l bot]
     lassign $pfinger model w l
     set switchP [bank::make_mos ${name}_sp $model $w $l bot]
-    set tie [bank::make_mos ${name}_tie nfet_01v8 0.42 0.15 bot]
+    lassign $tie model w l
+    set tie [bank::make_mos ${name}_tie $model $w $l bot]
     set invN [bank::make_mos ${name}_invn nfet_01v8 0.5 0.15 top]
     set invP [bank::make_mos ${name}_invp pfet_01v8 1.0 0.15 top]
     load $name

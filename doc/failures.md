@@ -190,3 +190,18 @@ Each entry is a failure met while building, with its cause and the fix taken.
 
 - With C2's switches at 2.0 um and 1.25 um (about 40 MHz) ss_cold read 56.8 degrees at code 14, so C2 was cut further. The trim search still finds codes 6, 2 and 12 at the three corners, and 2 and 13 at the crossings of fast, hot devices with high passives and of slow, cold devices with low passives.
 - Cost not fixed: the extracted bank_c3 alone at ss (1.71 V, -20 C) reads 1.3 fF more per cut unit at 10 MHz than at 10 kHz (3.7 % at code 0, 2.2 % at code 6, 0.1 % at code 14, with every unit in 0.2 % less). The minimum ties stop holding a cut plate at VCM near 10 MHz, so the cut units pass some current from vo to vg. It was read with a one-off ngspice deck on `build/extracted/bank_c3.spice` and not acted on.
+
+## Cut bank units floating at ss_cold
+- Failure: on the extraction at ss_cold, a cut unit passed current from vo to its bank's far side near 10 MHz. bank_c3 read 3.1 % more at 10 MHz than at 10 kHz at code 0 and 9.2 % with band2 high, and bank_c2 read 1.9 % more with band2 high at code 0.
+- Cause: the VCM ties were minimum standard-Vt NMOS (0.42/0.15). With the source at VCM and the body at vss they are barely on at ss, 1.71 V and -20 C, so a cut group's plates floated above a few MHz.
+- Fix: every tie is a 1.0/0.15 nfet_01v8_lvt, one for each plate of each group and half as before, drawn beside the lvt switches. Tried on the same extraction at ss_cold, a 0.42 um lvt tie still left bank_c3 1.9 % high with band2 high.
+
+The extracted banks with the new ties (AC deck on `build/extracted/bank_c3.spice` and `bank_c2.spice`, vo driven through 50 Ohm and the far side held at 0.9 V, run folder `build/ties/lvt10x`). The figure is the change of Im(Y)/w from 10 kHz to 10 MHz, and the worst of codes 0, 2, 6, 13 and 15 with band2 low and codes 0 and 15 with band2 high:
+
+| Bank | tt | ss_cold | ff_hot | ss_cold, band2 high, code 0 |
+|---|---|---|---|---|
+| bank_c3 | -0.03 % | -0.50 % | -0.01 % | -0.40 % |
+| bank_c2 | -0.22 % | -6.13 % | -0.06 % | +0.04 % |
+
+- Not fixed: bank_c2 at ss_cold still reads up to 6.1 % low at 10 MHz with every unit in. This is the 34 MHz corner of its own switches, not the ties, and larger C2 switches cost the loop its margin (see the entry above).
+- Not fixed: the loss of the floating plates had been damping the resonator at ss_cold. With the ties holding, the loop bench on the extracted core (`signoff sim signoff/ctdsm.toml loop --corner tt,ss_cold,ff_hot`, run folder `build/ties/loop`) reads Q 27.3, 116 and 13.3 at tt, ss_cold and ff_hot, against 27.3, 21.4 and 13.3 before, and 3 of the 10 ss_cold mismatch samples have no stable pole pair. The phase margins are unchanged within 0.7 degrees. The spread of Q over the corners has to be taken up in the loop filter (R3), which the ties cannot do.
