@@ -37,11 +37,11 @@ C {devices/lab_pin.sym} 600 -30 0 0 {name=l10 lab=vxp,r2p[1:27]}
 C {devices/lab_pin.sym} 600 30 0 0 {name=l11 lab=r2p[1:27],vop}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l12 lab=vss}
 T {760k as 28 segments of 26.33 um, narrow 0p35 to save area, sets w0 Ts 0.057} 640 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 800 0 0 0 {name=R3p[1:2] L=23.05 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 800 0 0 0 {name=R3p[1:2] L=22.875 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 -30 0 0 {name=l13 lab=vxp,r3p[1:1]}
 C {devices/lab_pin.sym} 800 30 0 0 {name=l14 lab=r3p[1:1],vcm}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l15 lab=vss}
-T {11.18k as 2 segments of 23.05 um, C2/C3 = 4 less the opamp share, set on the extracted core} 840 -50 0 0 0.2 0.2 {}
+T {11.10k as 2 segments of 22.875 um, C2/C3 = 4 less the opamp share, set on the extracted core} 840 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=C1p W=3.7 L=3.7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 270 0 0 {name=l16 lab=vxp}
 C {devices/lab_pin.sym} 0 330 0 0 {name=l17 lab=vcm}
@@ -67,11 +67,11 @@ C {devices/lab_pin.sym} 1800 -30 0 0 {name=l27 lab=vxn,r2n[1:27]}
 C {devices/lab_pin.sym} 1800 30 0 0 {name=l28 lab=r2n[1:27],von}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l29 lab=vss}
 T {760k as 28 segments of 26.33 um, narrow 0p35 to save area, sets w0 Ts 0.057} 1840 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2000 0 0 0 {name=R3n[1:2] L=23.05 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2000 0 0 0 {name=R3n[1:2] L=22.875 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2000 -30 0 0 {name=l30 lab=vxn,r3n[1:1]}
 C {devices/lab_pin.sym} 2000 30 0 0 {name=l31 lab=r3n[1:1],vcm}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l32 lab=vss}
-T {11.18k as 2 segments of 23.05 um, C2/C3 = 4 less the opamp share, set on the extracted core} 2040 -50 0 0 0.2 0.2 {}
+T {11.10k as 2 segments of 22.875 um, C2/C3 = 4 less the opamp share, set on the extracted core} 2040 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 300 0 0 {name=C1n W=3.7 L=3.7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 270 0 0 {name=l33 lab=vxn}
 C {devices/lab_pin.sym} 1200 330 0 0 {name=l34 lab=vcm}

@@ -14,12 +14,12 @@ C {devices/ipin.sym} -600 240 0 0 {name=p7 lab=ibias}
 C {devices/opin.sym} -600 280 0 0 {name=p8 lab=vbn}
 C {devices/iopin.sym} -600 320 0 0 {name=p9 lab=vdd}
 C {devices/iopin.sym} -600 360 0 0 {name=p10 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MB1 L=1 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MB1 L=1 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l11 lab=ibias}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l12 lab=ibias}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l13 lab=vss}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l14 lab=vss}
-T {reference diode, 1 uA/um} 60 -60 0 0 0.2 0.2 {}
+T {reference diode, W 8 so that every mirror on vbn runs 1.25 x the reference, for UGB at ff_hot} 60 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=CB1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 570 0 0 {name=l18 lab=vbn}
 C {devices/lab_pin.sym} 0 630 0 0 {name=l19 lab=vss}
@@ -29,7 +29,7 @@ C {devices/lab_pin.sym} 20 870 0 0 {name=l20 lab=pbias}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l21 lab=vbn}
 C {devices/lab_pin.sym} 20 930 0 0 {name=l22 lab=vss}
 C {devices/lab_pin.sym} 20 900 0 0 {name=l23 lab=vss}
-T {10 uA into the PMOS diode} 60 840 0 0 0.2 0.2 {}
+T {12.5 uA into the PMOS diode} 60 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 0 0 0 {name=MB3 L=1 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 520 -30 0 0 {name=l24 lab=vdd}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l25 lab=pbias}
@@ -41,7 +41,7 @@ C {devices/lab_pin.sym} 520 270 0 0 {name=l28 lab=vdd}
 C {devices/lab_pin.sym} 480 300 0 0 {name=l29 lab=pbias}
 C {devices/lab_pin.sym} 520 330 0 0 {name=l30 lab=vcas}
 C {devices/lab_pin.sym} 520 300 0 0 {name=l31 lab=vdd}
-T {10 uA into the cascode bias stack} 560 240 0 0 0.2 0.2 {}
+T {12.5 uA into the cascode bias stack} 560 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 600 0 0 {name=MB5 L=0.5 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 520 570 0 0 {name=l32 lab=vcas}
 C {devices/lab_pin.sym} 480 600 0 0 {name=l33 lab=vcas}
@@ -53,7 +53,7 @@ C {devices/lab_pin.sym} 1020 870 0 0 {name=l39 lab=tail1}
 C {devices/lab_pin.sym} 980 900 0 0 {name=l40 lab=vbn}
 C {devices/lab_pin.sym} 1020 930 0 0 {name=l41 lab=vss}
 C {devices/lab_pin.sym} 1020 900 0 0 {name=l42 lab=vss}
-T {80 uA at 1 uA/um, Vdsat 95 mV} 1060 840 0 0 0.2 0.2 {}
+T {100 uA at 1.25 uA/um} 1060 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 600 0 0 {name=M1P L=0.5 W=24 nf=1 mult=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 570 0 0 {name=l43 lab=c1p}
 C {devices/lab_pin.sym} 980 600 0 0 {name=l44 lab=vgp}
@@ -83,7 +83,7 @@ C {devices/lab_pin.sym} 1020 -30 0 0 {name=l59 lab=vdd}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l60 lab=cm1}
 C {devices/lab_pin.sym} 1020 30 0 0 {name=l61 lab=d1p}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l62 lab=vdd}
-T {40 uA, L 0.75 for stage-1 gain, reference for M5N} 1060 -60 0 0 0.2 0.2 {}
+T {50 uA, L 0.75 for stage-1 gain, reference for M5N} 1060 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 0 0 0 {name=M3N L=0.75 W=30 nf=1 mult=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -30 0 0 {name=l63 lab=vdd}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l64 lab=cm1}
@@ -103,7 +103,7 @@ C {devices/lab_pin.sym} 3020 -30 0 0 {name=l77 lab=vdd}
 C {devices/lab_pin.sym} 2980 0 0 0 {name=l78 lab=d1n}
 C {devices/lab_pin.sym} 3020 30 0 0 {name=l79 lab=vop}
 C {devices/lab_pin.sym} 3020 0 0 0 {name=l80 lab=vdd}
-T {5 x M3, 200 uA, gm 1.9 mS} 3060 -60 0 0 0.2 0.2 {}
+T {5 x M3, 250 uA} 3060 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3500 0 0 0 {name=M5N L=0.75 W=150 nf=1 mult=1 ad=43.5 as=43.5 pd=300.58 ps=300.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3520 -30 0 0 {name=l81 lab=vdd}
 C {devices/lab_pin.sym} 3480 0 0 0 {name=l82 lab=d1p}
@@ -115,7 +115,7 @@ C {devices/lab_pin.sym} 3020 270 0 0 {name=l85 lab=vop}
 C {devices/lab_pin.sym} 2980 300 0 0 {name=l86 lab=vgp}
 C {devices/lab_pin.sym} 3020 330 0 0 {name=l87 lab=tail2}
 C {devices/lab_pin.sym} 3020 300 0 0 {name=l88 lab=vss}
-T {feedforward gm 3.2 mS, sets the UGB with the load, L 0.5 for the lower lvt Vth} 3060 240 0 0 0.2 0.2 {}
+T {feedforward pair, sets the UGB with the load, L 0.5 for the lower lvt Vth} 3060 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3500 300 0 0 {name=M6N L=0.5 W=64 nf=1 mult=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3520 270 0 0 {name=l89 lab=von}
 C {devices/lab_pin.sym} 3480 300 0 0 {name=l90 lab=vgn}
@@ -127,7 +127,7 @@ C {devices/lab_pin.sym} 3020 570 0 0 {name=l93 lab=tail2}
 C {devices/lab_pin.sym} 2980 600 0 0 {name=l94 lab=cmfb}
 C {devices/lab_pin.sym} 3020 630 0 0 {name=l95 lab=vss}
 C {devices/lab_pin.sym} 3020 600 0 0 {name=l96 lab=vss}
-T {400 uA, 10 x the cmamp diode, short L for a fast cmfb node} 3060 540 0 0 0.2 0.2 {}
+T {500 uA, 10 x the cmamp diode, short L for a fast cmfb node} 3060 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4500 0 0 0 {name=C2P model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 4500 -30 0 0 {name=l103 lab=vop}
 C {devices/lab_pin.sym} 4500 30 0 0 {name=l104 lab=cms}

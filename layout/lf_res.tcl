@@ -1,5 +1,5 @@
 # SEGMENT LENGTHS (um)
-set r3_length 23.05          ;# R3, 2 segments, set on the extracted core (up to 34 um fits)
+set r3_length 22.875          ;# R3, 2 segments, set on the extracted core (up to 34 um fits)
 set rin_length 24.44         ;# Rin and Rdac, 8 segments each
 set r1_length 27.03          ;# R1, 5 segments
 set r2_length 26.33          ;# R2, 28 segments of 0p35

@@ -295,7 +295,7 @@ mv1 -17.5 109.3
 
 # BIAS
 dev MB2 $NFET 2.5 82.785 0 {*}$ring w 10 l 1 nf 1 viagb 100
-dev MB1 $NFET 5.5 82.785 0 {*}$ring w 10 l 1 nf 1 viagb 100
+dev MB1 $NFET 5.5 81.785 0 {*}$ring w 8 l 1 nf 1 viagb 100
 dev MB5 $NLVT -6.5 80.785 0 {*}$ring w 6 l 0.5 nf 1 viagb 100
 dev RB1 $RES 10.5 83.79 0 l 8.29 nx 5 viagb 100
 dev RB2 $RES -11.0 84.18 0 l 9.07 nx 6 viagb 100
@@ -307,7 +307,7 @@ foreach x {1.855 4.855} {
 }
 
 # MB1 diode and ibias
-r metal1 5.9 87.7 6.26 88.175
+r metal1 5.9 85.7 6.26 86.175
 v1 6.145 80.5
 r metal2 5.985 78.3 6.305 110
 r metal2 5.985 78.3 9.0 78.7

@@ -205,3 +205,16 @@ The extracted banks with the new ties (AC deck on `build/extracted/bank_c3.spice
 
 - Not fixed: bank_c2 at ss_cold still reads up to 6.1 % low at 10 MHz with every unit in. This is the 34 MHz corner of its own switches, not the ties, and larger C2 switches cost the loop its margin (see the entry above).
 - Not fixed: the loss of the floating plates had been damping the resonator at ss_cold. With the ties holding, the loop bench on the extracted core (`signoff sim signoff/ctdsm.toml loop --corner tt,ss_cold,ff_hot`, run folder `build/ties/loop`) reads Q 27.3, 116 and 13.3 at tt, ss_cold and ff_hot, against 27.3, 21.4 and 13.3 before, and 3 of the 10 ss_cold mismatch samples have no stable pole pair. The phase margins are unchanged within 0.7 degrees. The spread of Q over the corners has to be taken up in the loop filter (R3), which the ties cannot do.
+
+## Resonator cancellation spread over the corners
+- Failure: with the ties holding, the extracted core read Q 27.3, 116 and 13.3 at tt, ss_cold and ff_hot, and 3 of the 10 ss_cold mismatch samples had no stable pole pair (run folder `build/ties/loop`).
+- Cause: Q is about 0.104 over the relative error of the cancellation (eps), so these are eps of 0.0038, 0.0009 and 0.0078. The finite-bandwidth share of eps goes as 1/UGB, and the loaded UGB was 230, 327 and 193 MHz, so ff_hot sits 0.0069 above ss_cold. R3 moves eps by the same amount at every corner (about 0.023 per um of R3 segment length), and the mismatch samples lie from 0.0039 below to 0.0021 above the nominal eps. With R3 alone, ff_hot under Q 10 and the lowest ss_cold sample over-cancelled overlap. At 22.94 um ff_hot read Q 9.8 and ss_cold sample 7 had no stable pair (`build/fullq/r3_2294`).
+- Fix: MB1, the opamp's reference diode, is 8 um wide instead of 10, so every mirror on vbn (both tails, the cascode bias and the cmamp tail) runs 1.25 times the 10 uA reference. The UGB rose about 17 % at every corner, which narrowed the ff_hot to ss_cold spread of eps to 0.0063, at a cost of 0.9 degrees of pm at code 14 at ss_cold. R3 was then shortened to 22.875 um (11.10 kOhm). On the extracted core at the table codes (`signoff sim signoff/ctdsm.toml loop --corner tt,ss_cold,ff_hot --samples 10`, run folder `build/fullq/op125_r22875`):
+
+| Corner | ugb (MHz) | pm (deg) | pm at code 14 (deg) | Q | Q over 10 samples |
+|---|---|---|---|---|---|
+| tt | 263.2 | 67.0 | 63.1 | 15.3 | 11.7 to 34.3 |
+| ss_cold | 387.2 | 61.9 | 57.4 | 25.8 | 17.1 to 452 |
+| ff_hot | 222.5 | 68.3 | 66.5 | 10.04 | 8.4 to 15.6 |
+
+- Not fixed: the window is nearly closed. ff_hot is 0.04 above its Q limit and ss_cold sample 7 reads Q 452 (eps 0.0002), so 0.01 um of R3 either way fails one of them. pm at code 14 at ss_cold is 57.4 degrees (57.0 in the worst sample), so a larger bias costs the margin. The trim search still finds codes 6, 2 and 12. The opamp's supply current rises by about a quarter, and the power row (function bench) was not rerun.
