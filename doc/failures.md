@@ -198,3 +198,59 @@ Each entry is a failure met while building, with its cause and the fix taken.
 ## Long records over the simulation count
 - Failure: `make long` characterised each corner while the records of the corner before were already running, so the characterisation's two decks ran on top of the workers' records.
 - Fix: every corner is characterised before the first record starts.
+## Bank switches with nf fingers off their model bin
+- Failure: the first lvt bank netlist gave each switch of an N-unit bit nf=N and N times the unit width. At tt, the C2 bit-0 NMOS (W=4.8, nf=4) stopped the AC run with "Pclm = -0.22 is not positive", and a W=6, nf=4 device read 24.8 kOhm where four 1.5 um devices read about 1 kOhm.
+- Cause: ngspice picks the kit's model bin from the total width but evaluates the size terms with the width of one finger, so the finger width falls outside the bin and the parameters are extrapolated.
+- Fix: every switch is one device of the unit width with `mult` set to the number of units (W=5.5, mult=8 for bit 3 of bank_c3). One device of the unit width and its `mult` copies read 3267 Ohm and 817 Ohm (a ratio of exactly 4) in a one-device ngspice deck at tt.
+
+## lvt switch resistance at mid-rail
+- Failure: the plan put an lvt NMOS at 2.5 to 3.4 kOhm um at mid-rail, but the schematic reads 31.7 kOhm um for nfet_01v8_lvt (L 0.15 um) and 25.2 kOhm um for pfet_01v8_lvt (L 0.35 um) at ss_cold with both terminals at 0.9 V, so a 500 MHz corner takes about ten times the width that the plan expected.
+- Cause: with the body at vss, the NMOS at 0.9 V source has about 0.1 V of overdrive from a 1.71 V gate at -20 C, and the PMOS sees the same from the other side.
+- Fix: 5.5 um NMOS and 2.5 um PMOS a unit in bank_c3 (corners 638 to 685 MHz at ss_cold, schematic AC run of each bank) and 1.2 um and 0.75 um in bank_c2 (103 MHz). In the same run the switches and plates add 0.20 to 0.46 pF to each vo for each bank at tt (codes 0 to 15). This is a load that the UGB budget has to carry, and it is not fixed here.
+
+## Resonator Q following the bank code
+- Failure: on the extraction of the second-pass banks, Q fell from 22.3 at tt to 9.7 at ss_cold, and at ff_hot the resonance fit found no stable pole pair. At tt alone, codes 2, 6 and 12 read Q 10.2, 22.3 and no stable pair (`signoff sim signoff/ctdsm.toml loop --corner tt --at code=2,6,12`, run folder `build/rescue/codes_tt`), so the corners only followed their codes.
+- Cause: two parts of the cancellation did not scale with the code. The opamp's finite bandwidth adds about Gg/wu to C3 at every code (R3 takes it out at one code only), which left the low codes under-cancelled. And where C2's and C3's columns meet, C2's bit-3 top-plate track (the other half's vo) ran 0.4 um from C3's bit-2 top-plate track (vg), 7.4 fF that took from C3 once both bits were in, which over-cancelled codes 12 to 15.
+- Fix: the channel where the two banks' top-plate tracks meet is 1.2 um wider (taken from the centre channel, so the array keeps its outline) and carries a vss track between them. C2's fixed part has 21 units instead of 20 (a ring unit of row -7 joined to the nearest fixed track). R3 was then set for Q. At tt the same codes read Q 12.2, 16.3 and 26.6 with R3 at 11.77 kOhm (`build/rescue/fix2_tt`). The extraction was summed net by net at every code to find the coupling (capacitance between the signal nets that each code switches in).
+
+## Bank switches sized past what the loop needs
+- Failure: the first lvt banks cost the loop its margin on the extraction: pm 60.9, 60.2 and 61.7 degrees and 55.6, 52.9 and 59.7 degrees at code 14 (tt, ss_cold, ff_hot), against 70.9 to 74.4 degrees for the first drawn core.
+- Cause: switches sized for a 500 MHz corner on C3 and 100 MHz on C2 put their junction and overlap capacitance on vo, vg and vx, and C2's vo side held as much switch width as C3's.
+- Fix: C3's switches are 1.8 um NMOS and 0.8 um PMOS (L 0.35) a unit, for a corner of about 210 MHz at ss_cold, and C2's are 1.6 um and 1.0 um for four units, about 34 MHz. The resistors were then scaled by 0.945 together (Rin = Rdac = 47.2 kOhm, R1 32.4 kOhm, R2 760 kOhm, R3 11.18 kOhm) to put the codes back at 6, 2 and 12. The trade, all on the extracted core at the table code (`signoff sim signoff/ctdsm.toml loop --corner tt,ss_cold,ff_hot --samples 10`, run folder `build/rescue/loop_final`):
+
+| Corner | ugb (MHz) | pm (deg) | ugb at code 14 (MHz) | pm at code 14 (deg) | Q | Q, lowest of 10 samples |
+|---|---|---|---|---|---|---|
+| tt | 229.7 | 68.2 | 189.2 | 64.1 | 27.3 | 15.1 |
+| ss_cold | 326.8 | 61.9 | 237.0 | 58.2 | 21.4 | 13.9 |
+| ff_hot | 193.3 | 70.0 | 177.9 | 68.0 | 13.3 | 9.5 |
+
+- With C2's switches at 2.0 um and 1.25 um (about 40 MHz) ss_cold read 56.8 degrees at code 14, so C2 was cut further. The trim search still finds codes 6, 2 and 12 at the three corners, and 2 and 13 at the crossings of fast, hot devices with high passives and of slow, cold devices with low passives.
+- Cost not fixed: the extracted bank_c3 alone at ss (1.71 V, -20 C) reads 1.3 fF more per cut unit at 10 MHz than at 10 kHz (3.7 % at code 0, 2.2 % at code 6, 0.1 % at code 14, with every unit in 0.2 % less). The minimum ties stop holding a cut plate at VCM near 10 MHz, so the cut units pass some current from vo to vg. It was read with a one-off ngspice deck on `build/extracted/bank_c3.spice` and not acted on.
+
+## Cut bank units floating at ss_cold
+- Failure: on the extraction at ss_cold, a cut unit passed current from vo to its bank's far side near 10 MHz. bank_c3 read 3.1 % more at 10 MHz than at 10 kHz at code 0 and 9.2 % with band2 high, and bank_c2 read 1.9 % more with band2 high at code 0.
+- Cause: the VCM ties were minimum standard-Vt NMOS (0.42/0.15). With the source at VCM and the body at vss they are barely on at ss, 1.71 V and -20 C, so a cut group's plates floated above a few MHz.
+- Fix: every tie is a 1.0/0.15 nfet_01v8_lvt, one for each plate of each group and half as before, drawn beside the lvt switches. Tried on the same extraction at ss_cold, a 0.42 um lvt tie still left bank_c3 1.9 % high with band2 high.
+
+The extracted banks with the new ties (AC deck on `build/extracted/bank_c3.spice` and `bank_c2.spice`, vo driven through 50 Ohm and the far side held at 0.9 V, run folder `build/ties/lvt10x`). The figure is the change of Im(Y)/w from 10 kHz to 10 MHz, and the worst of codes 0, 2, 6, 13 and 15 with band2 low and codes 0 and 15 with band2 high:
+
+| Bank | tt | ss_cold | ff_hot | ss_cold, band2 high, code 0 |
+|---|---|---|---|---|
+| bank_c3 | -0.03 % | -0.50 % | -0.01 % | -0.40 % |
+| bank_c2 | -0.22 % | -6.13 % | -0.06 % | +0.04 % |
+
+- Not fixed: bank_c2 at ss_cold still reads up to 6.1 % low at 10 MHz with every unit in. This is the 34 MHz corner of its own switches, not the ties, and larger C2 switches cost the loop its margin (see the entry above).
+- Not fixed: the loss of the floating plates had been damping the resonator at ss_cold. With the ties holding, the loop bench on the extracted core (`signoff sim signoff/ctdsm.toml loop --corner tt,ss_cold,ff_hot`, run folder `build/ties/loop`) reads Q 27.3, 116 and 13.3 at tt, ss_cold and ff_hot, against 27.3, 21.4 and 13.3 before, and 3 of the 10 ss_cold mismatch samples have no stable pole pair. The phase margins are unchanged within 0.7 degrees. The spread of Q over the corners has to be taken up in the loop filter (R3), which the ties cannot do.
+
+## Resonator cancellation spread over the corners
+- Failure: with the ties holding, the extracted core read Q 27.3, 116 and 13.3 at tt, ss_cold and ff_hot, and 3 of the 10 ss_cold mismatch samples had no stable pole pair (run folder `build/ties/loop`).
+- Cause: Q is about 0.104 over the relative error of the cancellation (eps), so these are eps of 0.0038, 0.0009 and 0.0078. The finite-bandwidth share of eps goes as 1/UGB, and the loaded UGB was 230, 327 and 193 MHz, so ff_hot sits 0.0069 above ss_cold. R3 moves eps by the same amount at every corner (about 0.023 per um of R3 segment length), and the mismatch samples lie from 0.0039 below to 0.0021 above the nominal eps. With R3 alone, ff_hot under Q 10 and the lowest ss_cold sample over-cancelled overlap. At 22.94 um ff_hot read Q 9.8 and ss_cold sample 7 had no stable pair (`build/fullq/r3_2294`).
+- Fix: MB1, the opamp's reference diode, is 8 um wide instead of 10, so every mirror on vbn (both tails, the cascode bias and the cmamp tail) runs 1.25 times the 10 uA reference. The UGB rose about 17 % at every corner, which narrowed the ff_hot to ss_cold spread of eps to 0.0063, at a cost of 0.9 degrees of pm at code 14 at ss_cold. R3 was then shortened to 22.875 um (11.10 kOhm). On the extracted core at the table codes (`signoff sim signoff/ctdsm.toml loop --corner tt,ss_cold,ff_hot --samples 10`, run folder `build/fullq/op125_r22875`):
+
+| Corner | ugb (MHz) | pm (deg) | pm at code 14 (deg) | Q | Q over 10 samples |
+|---|---|---|---|---|---|
+| tt | 263.2 | 67.0 | 63.1 | 15.3 | 11.7 to 34.3 |
+| ss_cold | 387.2 | 61.9 | 57.4 | 25.8 | 17.1 to 452 |
+| ff_hot | 222.5 | 68.3 | 66.5 | 10.04 | 8.4 to 15.6 |
+
+- Not fixed: the window is nearly closed. ff_hot is 0.04 above its Q limit and ss_cold sample 7 reads Q 452 (eps 0.0002), so 0.01 um of R3 either way fails one of them. pm at code 14 at ss_cold is 57.4 degrees (57.0 in the worst sample), so a larger bias costs the margin. The trim search still finds codes 6, 2 and 12. The opamp's supply current rises by about a quarter, and the power row (function bench) was not rerun.
