@@ -19,7 +19,7 @@ C {devices/lab_pin.sym} 20 570 0 0 {name=l1 lab=tail}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l2 lab=clk}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l4 lab=vss}
-T {tail: minimum length, fast start of the integration} 40 550 0 0 0.2 0.2 {}
+T {tail of the inp and refp pair: minimum length, fast start of the integration} 40 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -900 400 0 0 {name=M2 L=0.5 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -880 370 0 0 {name=l5 lab=x}
 C {devices/lab_pin.sym} -920 400 0 0 {name=l6 lab=inp}
@@ -28,44 +28,44 @@ C {devices/lab_pin.sym} -880 400 0 0 {name=l8 lab=vss}
 T {input: 4 um2, 1.9 mV sigma Vt, four of them set the offset} -860 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -300 400 0 0 {name=M3 L=0.5 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -280 370 0 0 {name=l9 lab=x}
-C {devices/lab_pin.sym} -320 400 0 0 {name=l10 lab=refn}
-C {devices/lab_pin.sym} -280 430 0 0 {name=l11 lab=tail}
+C {devices/lab_pin.sym} -320 400 0 0 {name=l10 lab=refn_in}
+C {devices/lab_pin.sym} -280 430 0 0 {name=l11 lab=tail2}
 C {devices/lab_pin.sym} -280 400 0 0 {name=l12 lab=vss}
-T {threshold: equal to the signal input so both pairs track} -260 350 0 0 0.2 0.2 {}
+T {threshold: equal to the signal input so both pairs track, fed through the reference filter} -260 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=M4 L=0.5 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 370 0 0 {name=l13 lab=y}
 C {devices/lab_pin.sym} 280 400 0 0 {name=l14 lab=inn}
-C {devices/lab_pin.sym} 320 430 0 0 {name=l15 lab=tail}
+C {devices/lab_pin.sym} 320 430 0 0 {name=l15 lab=tail2}
 C {devices/lab_pin.sym} 320 400 0 0 {name=l16 lab=vss}
 T {same as M2} 340 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 400 0 0 {name=M5 L=0.5 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 370 0 0 {name=l17 lab=y}
-C {devices/lab_pin.sym} 880 400 0 0 {name=l18 lab=refp}
+C {devices/lab_pin.sym} 880 400 0 0 {name=l18 lab=refp_in}
 C {devices/lab_pin.sym} 920 430 0 0 {name=l19 lab=tail}
 C {devices/lab_pin.sym} 920 400 0 0 {name=l20 lab=vss}
 T {same as M3} 940 350 0 0 0.2 0.2 {}
 T {KICKBACK NEUTRALISATION} -3000 380 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} -3000 400 0 0 {name=M30 L=0.5 W=2.7 nf=1 mult=1 ad=0.783 as=0.783 pd=5.98 ps=5.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -3000 400 0 0 {name=M30 L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -2980 370 0 0 {name=l21 lab=clk}
 C {devices/lab_pin.sym} -3020 400 0 0 {name=l22 lab=inp}
 C {devices/lab_pin.sym} -2980 430 0 0 {name=l23 lab=clk}
 C {devices/lab_pin.sym} -2980 400 0 0 {name=l24 lab=vss}
-T {dummy: cancels input channel charge, W tuned with both comparators on} -2960 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -2400 400 0 0 {name=M31 L=0.5 W=2.7 nf=1 mult=1 ad=0.783 as=0.783 pd=5.98 ps=5.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {dummy: cancels most input channel charge, so both inputs kick less} -2960 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -2400 400 0 0 {name=M31 L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -2380 370 0 0 {name=l25 lab=clk}
-C {devices/lab_pin.sym} -2420 400 0 0 {name=l26 lab=refn}
+C {devices/lab_pin.sym} -2420 400 0 0 {name=l26 lab=refn_in}
 C {devices/lab_pin.sym} -2380 430 0 0 {name=l27 lab=clk}
 C {devices/lab_pin.sym} -2380 400 0 0 {name=l28 lab=vss}
 T {same as M30} -2360 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 600 0 0 {name=M32 L=0.5 W=2.7 nf=1 mult=1 ad=0.783 as=0.783 pd=5.98 ps=5.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 600 0 0 {name=M32 L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 570 0 0 {name=l29 lab=clk}
 C {devices/lab_pin.sym} 1780 600 0 0 {name=l30 lab=inn}
 C {devices/lab_pin.sym} 1820 630 0 0 {name=l31 lab=clk}
 C {devices/lab_pin.sym} 1820 600 0 0 {name=l32 lab=vss}
 T {same as M30} 1840 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 600 0 0 {name=M33 L=0.5 W=2.7 nf=1 mult=1 ad=0.783 as=0.783 pd=5.98 ps=5.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 600 0 0 {name=M33 L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 570 0 0 {name=l33 lab=clk}
-C {devices/lab_pin.sym} 2380 600 0 0 {name=l34 lab=refp}
+C {devices/lab_pin.sym} 2380 600 0 0 {name=l34 lab=refp_in}
 C {devices/lab_pin.sym} 2420 630 0 0 {name=l35 lab=clk}
 C {devices/lab_pin.sym} 2420 600 0 0 {name=l36 lab=vss}
 T {same as M30} 2440 550 0 0 0.2 0.2 {}
@@ -214,3 +214,113 @@ C {devices/lab_pin.sym} 6880 200 0 0 {name=l130 lab=qi}
 C {devices/lab_pin.sym} 6920 230 0 0 {name=l131 lab=vss}
 C {devices/lab_pin.sym} 6920 200 0 0 {name=l132 lab=vss}
 T {same as M27} 6940 150 0 0 0.2 0.2 {}
+T {REFERENCE FILTER} -3000 1000 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} -3000 1100 0 0 {name=R1 L=7.05 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -3000 1070 0 0 {name=l133 lab=refp}
+C {devices/lab_pin.sym} -3000 1130 0 0 {name=l134 lab=refp_in}
+C {devices/lab_pin.sym} -3020 1100 0 0 {name=l135 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -3000 1300 0 0 {name=C21 W=11 L=11 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} -3000 1270 0 0 {name=l136 lab=refp_in}
+C {devices/lab_pin.sym} -3000 1330 0 0 {name=l137 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} -2400 1100 0 0 {name=R2 L=7.05 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -2400 1070 0 0 {name=l138 lab=refn}
+C {devices/lab_pin.sym} -2400 1130 0 0 {name=l139 lab=refn_in}
+C {devices/lab_pin.sym} -2420 1100 0 0 {name=l140 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -2400 1300 0 0 {name=C22 W=11 L=11 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} -2400 1270 0 0 {name=l141 lab=refn_in}
+C {devices/lab_pin.sym} -2400 1330 0 0 {name=l142 lab=vss}
+T {1.9 kOhm and 0.25 pF: the signal source is 1 kOhm and 0.5 pF shared by two comparators,} -3000 1420 0 0 0.2 0.2 {}
+T {so the threshold inputs take the same kick as the signal inputs at every process corner} -3000 1450 0 0 0.2 0.2 {}
+T {DECISION KICK NEUTRALISATION} -1800 1000 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1800 1100 0 0 {name=M34 L=0.15 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -1780 1070 0 0 {name=l143 lab=y}
+C {devices/lab_pin.sym} -1820 1100 0 0 {name=l144 lab=inp}
+C {devices/lab_pin.sym} -1780 1130 0 0 {name=l145 lab=y}
+C {devices/lab_pin.sym} -1780 1100 0 0 {name=l146 lab=vss}
+T {cross overlap: the x-y swing of a decision reaches both inputs alike} -1760 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1200 1100 0 0 {name=M35 L=0.15 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -1180 1070 0 0 {name=l147 lab=x}
+C {devices/lab_pin.sym} -1220 1100 0 0 {name=l148 lab=inn}
+C {devices/lab_pin.sym} -1180 1130 0 0 {name=l149 lab=x}
+C {devices/lab_pin.sym} -1180 1100 0 0 {name=l150 lab=vss}
+T {same as M34} -1160 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -600 1100 0 0 {name=M36 L=0.15 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -580 1070 0 0 {name=l151 lab=y}
+C {devices/lab_pin.sym} -620 1100 0 0 {name=l152 lab=refn_in}
+C {devices/lab_pin.sym} -580 1130 0 0 {name=l153 lab=y}
+C {devices/lab_pin.sym} -580 1100 0 0 {name=l154 lab=vss}
+T {same as M34} -560 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1100 0 0 {name=M37 L=0.15 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1070 0 0 {name=l155 lab=x}
+C {devices/lab_pin.sym} -20 1100 0 0 {name=l156 lab=refp_in}
+C {devices/lab_pin.sym} 20 1130 0 0 {name=l157 lab=x}
+C {devices/lab_pin.sym} 20 1100 0 0 {name=l158 lab=vss}
+T {same as M34} 40 1050 0 0 0.2 0.2 {}
+T {ESTIMATED WIRE LOADS} 600 1000 0 0 0.3 0.3 {}
+C {devices/capa.sym} 600 1100 0 0 {name=C1 m=1 value=1.5f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 600 1070 0 0 {name=l159 lab=x}
+C {devices/lab_pin.sym} 600 1130 0 0 {name=l160 lab=vss}
+T {x: 15 um of metal1 across both input drains} 630 1040 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 1100 0 0 {name=C2 m=1 value=1.5f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1200 1070 0 0 {name=l161 lab=y}
+C {devices/lab_pin.sym} 1200 1130 0 0 {name=l162 lab=vss}
+T {same as x} 1230 1040 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1800 1100 0 0 {name=C3 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1800 1070 0 0 {name=l163 lab=tail}
+C {devices/lab_pin.sym} 1800 1130 0 0 {name=l164 lab=vss}
+T {tail: 10 um of metal1} 1830 1040 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2400 1100 0 0 {name=C4 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2400 1070 0 0 {name=l165 lab=on}
+C {devices/lab_pin.sym} 2400 1130 0 0 {name=l166 lab=vss}
+T {on: 20 um of metal1, latch and inverter gates} 2430 1040 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3000 1100 0 0 {name=C5 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 3000 1070 0 0 {name=l167 lab=op}
+C {devices/lab_pin.sym} 3000 1130 0 0 {name=l168 lab=vss}
+T {same as on} 3030 1040 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3600 1100 0 0 {name=C6 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 3600 1070 0 0 {name=l169 lab=set}
+C {devices/lab_pin.sym} 3600 1130 0 0 {name=l170 lab=vss}
+T {set: 10 um of metal1 to the nor} 3630 1040 0 0 0.2 0.2 {}
+C {devices/capa.sym} 4200 1100 0 0 {name=C7 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 4200 1070 0 0 {name=l171 lab=reset}
+C {devices/lab_pin.sym} 4200 1130 0 0 {name=l172 lab=vss}
+T {same as set} 4230 1040 0 0 0.2 0.2 {}
+C {devices/capa.sym} 600 1400 0 0 {name=C8 m=1 value=1.5f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 600 1370 0 0 {name=l173 lab=qi}
+C {devices/lab_pin.sym} 600 1430 0 0 {name=l174 lab=vss}
+T {qi: 15 um of metal1, nor and buffer} 630 1340 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 1400 0 0 {name=C9 m=1 value=1.5f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1200 1370 0 0 {name=l175 lab=qbi}
+C {devices/lab_pin.sym} 1200 1430 0 0 {name=l176 lab=vss}
+T {same as qi} 1230 1340 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1800 1400 0 0 {name=C10 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1800 1370 0 0 {name=l177 lab=clk}
+C {devices/lab_pin.sym} 1800 1430 0 0 {name=l178 lab=vss}
+T {clk: 30 um of metal1 to the tail, the resets and the dummies} 1830 1340 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2400 1400 0 0 {name=C11 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2400 1370 0 0 {name=l179 lab=inp}
+C {devices/lab_pin.sym} 2400 1430 0 0 {name=l180 lab=vss}
+T {inp: 10 um of metal1 to the pair and the dummies} 2430 1340 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3000 1400 0 0 {name=C12 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 3000 1370 0 0 {name=l181 lab=inn}
+C {devices/lab_pin.sym} 3000 1430 0 0 {name=l182 lab=vss}
+T {same as inp} 3030 1340 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3600 1400 0 0 {name=C13 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 3600 1370 0 0 {name=l183 lab=refp_in}
+C {devices/lab_pin.sym} 3600 1430 0 0 {name=l184 lab=vss}
+T {same as inp} 3630 1340 0 0 0.2 0.2 {}
+C {devices/capa.sym} 4200 1400 0 0 {name=C14 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 4200 1370 0 0 {name=l185 lab=refn_in}
+C {devices/lab_pin.sym} 4200 1430 0 0 {name=l186 lab=vss}
+T {same as inp} 4230 1340 0 0 0.2 0.2 {}
+T {Wire loads only. The gates and junctions are in the device models.} 600 1700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=M38 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 570 0 0 {name=l200 lab=tail2}
+C {devices/lab_pin.sym} 580 600 0 0 {name=l201 lab=clk}
+C {devices/lab_pin.sym} 620 630 0 0 {name=l202 lab=vss}
+C {devices/lab_pin.sym} 620 600 0 0 {name=l203 lab=vss}
+T {tail of the refn and inn pair, same as M1. Each pair is balanced at the threshold, so its kick is common to its two inputs} 640 550 0 0 0.2 0.2 {}
+C {devices/capa.sym} 4800 1400 0 0 {name=C15 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 4800 1370 0 0 {name=l204 lab=tail2}
+C {devices/lab_pin.sym} 4800 1430 0 0 {name=l205 lab=vss}
+T {same as tail} 4830 1340 0 0 0.2 0.2 {}

@@ -245,24 +245,24 @@ C {devices/lab_pin.sym} 580 1700 0 0 {name=l150 lab=sel_up}
 C {devices/lab_pin.sym} 620 1670 0 0 {name=l151 lab=vdd}
 C {devices/lab_pin.sym} 620 1700 0 0 {name=l152 lab=vdd}
 T {gate_n_refp_b pull-up} 640 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1900 0 0 {name=M39 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1900 0 0 {name=M39 L=0.15 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1870 0 0 {name=l153 lab=gate_n_refp_b}
 C {devices/lab_pin.sym} -20 1900 0 0 {name=l154 lab=ref_phase}
 C {devices/lab_pin.sym} 20 1930 0 0 {name=l155 lab=gate_n_refp_b_stack}
 C {devices/lab_pin.sym} 20 1900 0 0 {name=l156 lab=vss}
-T {gate_n_refp_b series pull-down} 40 1850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2100 0 0 {name=M40 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {gate_n_refp_b series pull-down, strong: the 48 um pmos switch starts early} 40 1850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2100 0 0 {name=M40 L=0.15 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 2070 0 0 {name=l157 lab=gate_n_refp_b_stack}
 C {devices/lab_pin.sym} -20 2100 0 0 {name=l158 lab=sel_up}
 C {devices/lab_pin.sym} 20 2130 0 0 {name=l159 lab=vss}
 C {devices/lab_pin.sym} 20 2100 0 0 {name=l160 lab=vss}
-T {gate_n_refp_b series pull-down} 40 2050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1700 0 0 {name=M41 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {gate_n_refp_b series pull-down, strong: the 48 um pmos switch starts early} 40 2050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1700 0 0 {name=M41 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1730 0 0 {name=l161 lab=gate_p_refn}
 C {devices/lab_pin.sym} 1180 1700 0 0 {name=l162 lab=gate_n_refp_b}
 C {devices/lab_pin.sym} 1220 1670 0 0 {name=l163 lab=vdd}
 C {devices/lab_pin.sym} 1220 1700 0 0 {name=l164 lab=vdd}
-T {gate_p_refn pull-up, 2x the nmos} 1240 1650 0 0 0.2 0.2 {}
+T {gate_p_refn pull-up, weak: the nmos switch starts later, since its fast start otherwise gives its side 0.7 % more area} 1240 1650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1900 0 0 {name=M42 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1870 0 0 {name=l165 lab=gate_p_refn}
 C {devices/lab_pin.sym} 1180 1900 0 0 {name=l166 lab=gate_n_refp_b}
@@ -281,24 +281,24 @@ C {devices/lab_pin.sym} 2380 1700 0 0 {name=l174 lab=sel_dn}
 C {devices/lab_pin.sym} 2420 1670 0 0 {name=l175 lab=vdd}
 C {devices/lab_pin.sym} 2420 1700 0 0 {name=l176 lab=vdd}
 T {gate_p_refp_b pull-up} 2440 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1900 0 0 {name=M45 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1900 0 0 {name=M45 L=0.15 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1870 0 0 {name=l177 lab=gate_p_refp_b}
 C {devices/lab_pin.sym} 1780 1900 0 0 {name=l178 lab=ref_phase}
 C {devices/lab_pin.sym} 1820 1930 0 0 {name=l179 lab=gate_p_refp_b_stack}
 C {devices/lab_pin.sym} 1820 1900 0 0 {name=l180 lab=vss}
-T {gate_p_refp_b series pull-down} 1840 1850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 2100 0 0 {name=M46 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {same as M39} 1840 1850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 2100 0 0 {name=M46 L=0.15 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 2070 0 0 {name=l181 lab=gate_p_refp_b_stack}
 C {devices/lab_pin.sym} 1780 2100 0 0 {name=l182 lab=sel_dn}
 C {devices/lab_pin.sym} 1820 2130 0 0 {name=l183 lab=vss}
 C {devices/lab_pin.sym} 1820 2100 0 0 {name=l184 lab=vss}
-T {gate_p_refp_b series pull-down} 1840 2050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 1700 0 0 {name=M47 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {same as M39} 1840 2050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 1700 0 0 {name=M47 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3020 1730 0 0 {name=l185 lab=gate_n_refn}
 C {devices/lab_pin.sym} 2980 1700 0 0 {name=l186 lab=gate_p_refp_b}
 C {devices/lab_pin.sym} 3020 1670 0 0 {name=l187 lab=vdd}
 C {devices/lab_pin.sym} 3020 1700 0 0 {name=l188 lab=vdd}
-T {gate_n_refn pull-up, 2x the nmos} 3040 1650 0 0 0.2 0.2 {}
+T {same as M41} 3040 1650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 1900 0 0 {name=M48 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3020 1870 0 0 {name=l189 lab=gate_n_refn}
 C {devices/lab_pin.sym} 2980 1900 0 0 {name=l190 lab=gate_p_refp_b}
@@ -390,3 +390,81 @@ C {devices/lab_pin.sym} 6580 2500 0 0 {name=l246 lab=vcm_gate_p}
 C {devices/lab_pin.sym} 6620 2470 0 0 {name=l247 lab=dacn}
 C {devices/lab_pin.sym} 6620 2500 0 0 {name=l248 lab=vdd}
 T {dacn copy of M104} 6640 2450 0 0 0.2 0.2 {}
+T {ESTIMATED WIRE LOADS} 0 2820 0 0 0.3 0.3 {}
+C {devices/capa.sym} 0 2920 0 0 {name=C1 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 0 2890 0 0 {name=l249 lab=up_b}
+C {devices/lab_pin.sym} 0 2950 0 0 {name=l250 lab=vss}
+T {up_b: 10 um of metal1 in the decode} 30 2860 0 0 0.2 0.2 {}
+C {devices/capa.sym} 900 2920 0 0 {name=C2 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 900 2890 0 0 {name=l251 lab=dn_b}
+C {devices/lab_pin.sym} 900 2950 0 0 {name=l252 lab=vss}
+T {same as up_b} 930 2860 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1800 2920 0 0 {name=C3 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1800 2890 0 0 {name=l253 lab=sel_up_b}
+C {devices/lab_pin.sym} 1800 2950 0 0 {name=l254 lab=vss}
+T {same as up_b} 1830 2860 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2700 2920 0 0 {name=C4 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2700 2890 0 0 {name=l255 lab=sel_dn_b}
+C {devices/lab_pin.sym} 2700 2950 0 0 {name=l256 lab=vss}
+T {same as up_b} 2730 2860 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3600 2920 0 0 {name=C5 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 3600 2890 0 0 {name=l257 lab=sel_up}
+C {devices/lab_pin.sym} 3600 2950 0 0 {name=l258 lab=vss}
+T {same as up_b} 3630 2860 0 0 0.2 0.2 {}
+C {devices/capa.sym} 4500 2920 0 0 {name=C6 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 4500 2890 0 0 {name=l259 lab=sel_dn}
+C {devices/lab_pin.sym} 4500 2950 0 0 {name=l260 lab=vss}
+T {same as up_b} 4530 2860 0 0 0.2 0.2 {}
+C {devices/capa.sym} 5400 2920 0 0 {name=C7 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 5400 2890 0 0 {name=l261 lab=zero}
+C {devices/lab_pin.sym} 5400 2950 0 0 {name=l262 lab=vss}
+T {same as up_b} 5430 2860 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 3220 0 0 {name=C8 m=1 value=1.5f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 0 3190 0 0 {name=l263 lab=clk}
+C {devices/lab_pin.sym} 0 3250 0 0 {name=l264 lab=vss}
+T {clk: 15 um of metal1 to the phase gates} 30 3160 0 0 0.2 0.2 {}
+C {devices/capa.sym} 900 3220 0 0 {name=C9 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 900 3190 0 0 {name=l265 lab=clk_low}
+C {devices/lab_pin.sym} 900 3250 0 0 {name=l266 lab=vss}
+T {same as up_b} 930 3160 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1800 3220 0 0 {name=C10 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1800 3190 0 0 {name=l267 lab=ref_phase}
+C {devices/lab_pin.sym} 1800 3250 0 0 {name=l268 lab=vss}
+T {ref_phase: 20 um of metal1 to four switch drivers} 1830 3160 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2700 3220 0 0 {name=C11 m=1 value=1.5f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2700 3190 0 0 {name=l269 lab=vcm_phase}
+C {devices/lab_pin.sym} 2700 3250 0 0 {name=l270 lab=vss}
+T {vcm_phase: 15 um of metal1} 2730 3160 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3600 3220 0 0 {name=C12 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 3600 3190 0 0 {name=l271 lab=gate_n_refp_b}
+C {devices/lab_pin.sym} 3600 3250 0 0 {name=l272 lab=vss}
+T {switch gate: 30 um of metal1 to a 48 um pmos and its inverter} 3630 3160 0 0 0.2 0.2 {}
+C {devices/capa.sym} 4500 3220 0 0 {name=C13 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 4500 3190 0 0 {name=l273 lab=gate_p_refp_b}
+C {devices/lab_pin.sym} 4500 3250 0 0 {name=l274 lab=vss}
+T {same as gate_n_refp_b} 4530 3160 0 0 0.2 0.2 {}
+C {devices/capa.sym} 5400 3220 0 0 {name=C14 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 5400 3190 0 0 {name=l275 lab=gate_p_refn}
+C {devices/lab_pin.sym} 5400 3250 0 0 {name=l276 lab=vss}
+T {switch gate: 20 um of metal1 to a 10 um nmos} 5430 3160 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 3520 0 0 {name=C15 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 0 3490 0 0 {name=l277 lab=gate_n_refn}
+C {devices/lab_pin.sym} 0 3550 0 0 {name=l278 lab=vss}
+T {same as gate_p_refn} 30 3460 0 0 0.2 0.2 {}
+C {devices/capa.sym} 900 3520 0 0 {name=C16 m=1 value=4f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 900 3490 0 0 {name=l279 lab=vcm_gate_p}
+C {devices/lab_pin.sym} 900 3550 0 0 {name=l280 lab=vss}
+T {vcm switch gate: 40 um of metal1 to both sides} 930 3460 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1800 3520 0 0 {name=C17 m=1 value=4f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1800 3490 0 0 {name=l281 lab=vcm_gate_n}
+C {devices/lab_pin.sym} 1800 3550 0 0 {name=l282 lab=vss}
+T {same as vcm_gate_p} 1830 3460 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2700 3520 0 0 {name=C18 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2700 3490 0 0 {name=l283 lab=dacp}
+C {devices/lab_pin.sym} 2700 3550 0 0 {name=l284 lab=vss}
+T {dacp: 30 um of metal1 across four switches} 2730 3460 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3600 3520 0 0 {name=C19 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 3600 3490 0 0 {name=l285 lab=dacn}
+C {devices/lab_pin.sym} 3600 3550 0 0 {name=l286 lab=vss}
+T {same as dacp} 3630 3460 0 0 0.2 0.2 {}
+T {Wire loads only. The gates and junctions are in the device models.} 0 3800 0 0 0.2 0.2 {}

@@ -171,3 +171,13 @@ Each entry is a failure met while building, with its cause and the fix taken.
 - Failure: the plan put an lvt NMOS at 2.5 to 3.4 kOhm um at mid-rail, but the schematic reads 31.7 kOhm um for nfet_01v8_lvt (L 0.15 um) and 25.2 kOhm um for pfet_01v8_lvt (L 0.35 um) at ss_cold with both terminals at 0.9 V, so a 500 MHz corner takes about ten times the width that the plan expected.
 - Cause: with the body at vss, the NMOS at 0.9 V source has about 0.1 V of overdrive from a 1.71 V gate at -20 C, and the PMOS sees the same from the other side.
 - Fix: 5.5 um NMOS and 2.5 um PMOS a unit in bank_c3 (corners 638 to 685 MHz at ss_cold, schematic AC run of each bank) and 1.2 um and 0.75 um in bank_c2 (103 MHz). In the same run the switches and plates add 0.20 to 0.46 pF to each vo for each bank at tt (codes 0 to 15). This is a load that the UGB budget has to carry, and it is not fixed here.
+
+## Comparator threshold moved by corner
+- Failure: `make crossings` recorded a wrong dn decision at 1 mV overdrive for fast, hot devices with high passives (ff, 1.89 V, 85 C). The dn output was already high one edge early, at vq = -0.099 V. The ramp deck read both trip points 1.06 mV toward zero at ff_hot and 0.94 to 1.0 mV away from zero at slow_cold (0.125 mV ramp steps, schematic), so the fault was a threshold error common to both comparators, not a slow decision or a dn offset.
+- Cause: each side of the latch summed one 0.95 V gate and one 0.85 V gate on a shared tail, so at the threshold the signal device carried most of the current on one side and the threshold device on the other. The common kick of the input channel charge then turned into a differential error in proportion to the difference between the 1 kOhm and 0.5 pF signal source and the 100 Ohm threshold source, weighted by the gm imbalance, which depends on the inversion level. The dummies could centre this at one corner only. The other comparator's decision also reached von and vop through the input devices' overlap capacitance.
+- Fix: a tail of its own for each input pair (inp with refp, refn with inn), so each pair is balanced at its threshold; a 1.9 kOhm and 0.25 pF filter on each threshold input, so the threshold inputs see the kick that the signal inputs see with two comparators on them; cross-coupled 5 um overlap devices from each input to the opposite latch node. The dummies grew from 2.7 to 4 um, which halves the error left by the poly and MIM corners. The trip points now lie within 0.375 mV of the threshold at every sign-off corner and crossing (a copy of the ramp deck with 0.125 mV steps, schematic with the estimated wire loads), at 55 uW for both comparators at tt instead of 38 uW.
+
+## DAC side areas of opposite sign
+- Failure: at ss_cold the pulse area of the side switched to vrefn was 0.73 % long and the side switched to vrefp 0.32 % short (schematic), so each code put about 0.9 fC of common-mode charge into the resonator's inputs. An earlier note called this error common to both sides.
+- Cause: the vrefn side's 10 um lvt NMOS pulls its output down within about 25 ps of its gate edge, while the 48 um PMOS on the vrefp side takes about 80 ps. The return to vcm is the same on both sides.
+- Fix: a weak pull-up (1.5 um) in the inverter that drives each NMOS switch gate and a NAND pull-down of 6 um instead of 4 um on each PMOS switch gate. Each side is now within 0.27 % and the differential area within 0.07 % at every sign-off corner and crossing (`signoff sim crossings/crossings.toml dac`, schematic with the estimated wire loads). Power at tt is 37.6 uW.
