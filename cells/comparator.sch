@@ -50,7 +50,7 @@ C {devices/lab_pin.sym} -2980 370 0 0 {name=l21 lab=clk}
 C {devices/lab_pin.sym} -3020 400 0 0 {name=l22 lab=inp}
 C {devices/lab_pin.sym} -2980 430 0 0 {name=l23 lab=clk}
 C {devices/lab_pin.sym} -2980 400 0 0 {name=l24 lab=vss}
-T {dummy: cancels most input channel charge, so both inputs kick less} -2960 350 0 0 0.2 0.2 {}
+T {dummy: cancels most of the input channel charge. Below 4 um the common kick that is left lets the filter corners move the threshold} -2960 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -2400 400 0 0 {name=M31 L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -2380 370 0 0 {name=l25 lab=clk}
 C {devices/lab_pin.sym} -2420 400 0 0 {name=l26 lab=refn_in}
