@@ -254,3 +254,12 @@ The extracted banks with the new ties (AC deck on `build/extracted/bank_c3.spice
 | ff_hot | 222.5 | 68.3 | 66.5 | 10.04 | 8.4 to 15.6 |
 
 - Not fixed: the window is nearly closed. ff_hot is 0.04 above its Q limit and ss_cold sample 7 reads Q 452 (eps 0.0002), so 0.01 um of R3 either way fails one of them. pm at code 14 at ss_cold is 57.4 degrees (57.0 in the worst sample), so a larger bias costs the margin. The trim search still finds codes 6, 2 and 12. The opamp's supply current rises by about a quarter, and the power row (function bench) was not rerun.
+## Comparator threshold moved by corner
+- Failure: `make crossings` recorded a wrong dn decision at 1 mV overdrive for fast, hot devices with high passives (ff, 1.89 V, 85 C). The dn output was already high one edge early, at vq = -0.099 V. The ramp deck read both trip points 1.06 mV toward zero at ff_hot and 0.94 to 1.0 mV away from zero at slow_cold (0.125 mV ramp steps, schematic), so the fault was a threshold error common to both comparators, not a slow decision or a dn offset.
+- Cause: each side of the latch summed one 0.95 V gate and one 0.85 V gate on a shared tail, so at the threshold the signal device carried most of the current on one side and the threshold device on the other. The common kick of the input channel charge then turned into a differential error in proportion to the difference between the 1 kOhm and 0.5 pF signal source and the 100 Ohm threshold source, weighted by the gm imbalance, which depends on the inversion level. The dummies could centre this at one corner only. The other comparator's decision also reached von and vop through the input devices' overlap capacitance.
+- Fix: a tail of its own for each input pair (inp with refp, refn with inn), so each pair is balanced at its threshold; a 1.9 kOhm and 0.25 pF filter on each threshold input, so the threshold inputs see the kick that the signal inputs see with two comparators on them; cross-coupled 5 um overlap devices from each input to the opposite latch node. The dummies grew from 2.7 to 4 um, which halves the error left by the poly and MIM corners. The trip points now lie within 0.375 mV of the threshold at every sign-off corner and crossing (a copy of the ramp deck with 0.125 mV steps, schematic with the estimated wire loads), at 55 uW for both comparators at tt instead of 38 uW.
+
+## DAC side areas of opposite sign
+- Failure: at ss_cold the pulse area of the side switched to vrefn was 0.73 % long and the side switched to vrefp 0.32 % short (schematic), so each code put about 0.9 fC of common-mode charge into the resonator's inputs. An earlier note called this error common to both sides.
+- Cause: the vrefn side's 10 um lvt NMOS pulls its output down within about 25 ps of its gate edge, while the 48 um PMOS on the vrefp side takes about 80 ps. The return to vcm is the same on both sides.
+- Fix: a weak pull-up (1.5 um) in the inverter that drives each NMOS switch gate and a NAND pull-down of 6 um instead of 4 um on each PMOS switch gate. Each side is now within 0.27 % and the differential area within 0.07 % at every sign-off corner and crossing (`signoff sim crossings/crossings.toml dac`, schematic with the estimated wire loads). Power at tt is 37.6 uW.
