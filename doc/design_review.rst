@@ -204,3 +204,125 @@ ramps) was reviewed again.
        (codes of an ideal loop at 0.97 and 1.04 of the amplitude, and
        inverted codes); ``make testmode`` records gain and offset from the
        three sums at each corner in ``doc/testmode.md``
+
+Review of the drawn core
+------------------------
+
+The drawn core, its extraction and the model were run against cases that the
+project's own checks did not hold (a 4096-clock transistor record of the whole
+modulator, the model on the same stimulus, an operating point of the banks at
+ss_cold, the extraction summed net by net), and the second-pass plan was
+reviewed again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR19
+     - The fit of the tt core gave cvx = 3.97 pF against C2 = 3.20 pF, so
+       a0·Ts² was 1.01 against 1.25, and the stretch row was missed by
+       quantization, not noise.
+     - degrades sndr margin
+     - Resistor set swept against the characterised network and A(s), with
+       C3 held so that the codes keep their meaning; each design point judged
+       on three tones.
+     - model bench prints ``sndr_db`` as the lowest of three tones near 150,
+       250 and 350 kHz with their own seeds; ``make sweeps`` records the
+       coefficient sweep in ``doc/sweeps.md``
+   * - DR20
+     - Nothing compared the model's SNDR with the transistors, and the network
+       was fitted only up to 1 MHz, where the poly resistors' distributed
+       capacitance and the switched units do not show.
+     - measures wrong
+     - Network fitted up to 64 MHz with resistor midpoints and the switched
+       bank parts; long transistor records against the model on the same
+       inputs.
+     - ``make long`` writes ``doc/long.md`` (each record's in-band SNDR, mean
+       and spread of both sides, octave-band code spectra);
+       ``tests/test_characterise.py``, ``tests/test_long.py``
+   * - DR21
+     - Standard-Vt bank switches at mid-rail read about 172 kOhm at ss_cold,
+       so a switched bit fell away near 6 MHz and the slow, cold, low-passive
+       crossing ran past code 15.
+     - breaks trim at a crossing
+     - lvt transmission gates at both plates, lvt ties to VCM, a 4.6 um unit,
+       11 fixed units of which band2 cuts 6.
+     - trim at every crossing inside codes 1 to 14 (``make crossings``);
+       loop bench at ss_cold
+   * - DR22
+     - The bank bus pairs coupled 27, 54 and 90 fF across the halves, the bit
+       buses differed by up to 16 fF between halves, and C2 and C3 were
+       stacked with centroids 141 um apart.
+     - degrades margin
+     - C3 at the centre of C2's array, vss shields between the buses of each
+       pair, bus rows that cross on the axis, fixed-coordinate bank scripts
+       with a centroid print, a closed-up floorplan.
+     - project row ``pair_imbalance`` of ``signoff/core.toml`` (at most 1 fF
+       on vg, vx and vo); the planted layout fault ``one_sided_vcm_lane`` must
+       fail it; ``tests/test_imbalance.py``
+   * - DR23
+     - The comparator, the DAC, the input mux and the nets between blocks were
+       simulated with no wire capacitance.
+     - degrades margin
+     - Estimated wire loads on the inter-block nets and on the comparator's
+       and DAC's internal nets, each with its basis, until those blocks are
+       drawn.
+     - function bench and the comparator and DAC characterisation decks with
+       the loads; ``signoff/pending`` keeps the estimate open
+   * - DR24
+     - At ff, 1.89 V, 85 C the dn comparator fired one edge early at 1 mV
+       overdrive, recorded as a slow decision.
+     - measures wrong (record)
+     - See ``doc/failures.md``: a threshold-magnitude error common to both
+       comparators from kickback onto the signal source.
+     - comparator characterisation at every crossing, ``decisions_wrong`` 0
+   * - DR25
+     - The opamp's headroom budget at ss_cold had no bench at any corner.
+     - measures wrong
+     - A deck prints the smallest Vds - Vdsat of the opamp's signal-path
+       devices at vq = 0 and at 0.25 V a side.
+     - headroom bench and its project row ``headroom`` (at least 50 mV at
+       every corner)
+   * - DR26
+     - Retuning only the banks for a 2 MHz band at 64 MHz breaks the loop.
+     - blocks the 2 MHz mode
+     - band2 doubles the clock and halves every resonator capacitor.
+     - not built yet; ``signoff/pending`` lists the 2 MHz band
+   * - DR27
+     - Switches sized for a 500 MHz corner on both banks load vo, and the lvt
+       switch at mid-rail measured ten times the Ron the plan assumed.
+     - blocks the UGB budget
+     - Switches sized for the loop's margin (C3 about 210 MHz, C2 about
+       34 MHz at ss_cold), their capacitance counted in the vo load, the loop
+       bench run at the highest crossing code as well.
+     - loop bench prints ``ugb_hi_mhz`` and ``pm_hi_deg`` at the highest code
+       of any crossing (``top/loop_code.spice``, written by
+       ``make crossings``)
+   * - DR28
+     - The cancellation does not carry over to band 2.
+     - degrades band-2 sndr
+     - band2 switches the cancellation or the band-2 bias doubles the UGB.
+     - not built yet; ``signoff/pending`` lists the 2 MHz band
+   * - DR29
+     - An even split of the fixed part leaves the band-2 trim at code 0.
+     - blocks band-2 trim
+     - 11 fixed units, band2 cuts 6 and keeps 5.
+     - bank schematics; band-2 trim not built yet
+   * - DR30
+     - A drawn top cell hides the DAC from the locked function, power and
+       agreement rows.
+     - blocks function rows
+     - ``ctdsm_front`` with the DAC beside it.
+     - not built yet; ``signoff/pending`` lists the drawn front
+   * - DR31
+     - A single record's SNDR scatters by about 1.5 dB, so a design choice
+       judged on one record can follow the scatter.
+     - measures wrong
+     - Transistor SNDR as the mean of at least four records with their
+       spread, model SNDR as the lowest of three tones.
+     - ``doc/long.md``; model bench
