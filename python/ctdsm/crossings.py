@@ -58,20 +58,40 @@ def crossing(args, table, corner):
     else:
         found = figures(lines)
         code = found_code = int(float(found["code"]))
-        rows.append((corner, "trim", ", ".join(f"{k} {v}" for k, v in found.items() if k != "table_error_codes")))
+        rows.append((corner, "trim", {k: v for k, v in found.items() if k != "table_error_codes"}))
     for bench in CODED_BENCHES + BLOCK_BENCHES:
         extra = ["--at", f"code={code}"] if bench in CODED_BENCHES else []
         lines, failure = simulate(args.config, bench, corner, out / bench, extra)
-        rows.append((corner, bench, f"failed: {failure}" if failure else
-                     ", ".join(f"{k} {v}" for k, v in figures(lines).items())))
+        rows.append((corner, bench, f"failed: {failure}" if failure else figures(lines)))
     return rows, found_code
 
 
 def offset(args, corner):
     lines, failure = simulate(args.config, "comparator_offset", corner, Path(args.build) / corner / "offset",
                               ["--samples", str(args.samples)])
-    return corner, (f"failed: {failure}" if failure else
-                    ", ".join(f"{k} {v}" for k, v in figures(lines).items() if k.startswith("mismatch")))
+    if failure:
+        return corner, "comparator_offset", f"failed: {failure}"
+    found = figures(lines)
+    return corner, "comparator_offset", {k[len("mismatch "):]: v for k, v in found.items() if k.startswith("mismatch ")}
+
+
+def tables(rows, first_column):
+    """One table a bench, a column a figure; a failed run becomes a line under its table."""
+    benches = list(dict.fromkeys(bench for _, bench, _ in rows))
+    text = []
+    for bench in benches:
+        mine = [(corner, result) for corner, name, result in rows if name == bench]
+        columns = list(dict.fromkeys(k for _, result in mine if isinstance(result, dict) for k in result))
+        text += ["", f"### {bench}", ""]
+        if columns:
+            text.append("| " + " | ".join([first_column] + columns) + " |")
+            text.append("|" + "---|" * (len(columns) + 1))
+            for corner, result in mine:
+                if isinstance(result, dict):
+                    text.append("| " + " | ".join([corner] + [result.get(k, "") for k in columns]) + " |")
+            text.append("")
+        text += [f"- {corner}: {result}" for corner, result in mine if not isinstance(result, dict)]
+    return text
 
 
 def run(args):
@@ -111,29 +131,23 @@ def write(args, rows, offsets):
         "# Corner crossings",
         "",
         f"Written by `make crossings` (python -m ctdsm.crossings) on {datetime.date.today().isoformat()} "
-        f"from {source}. Every figure is from the schematic netlists of `{args.config}`, "
-        "one run each, outside CI.",
+        f"from {source}, with the cells of `{args.config}`: the loop-filter core from its extraction, the "
+        "comparators, the DAC and the input mux from their schematics. One run each, outside CI.",
         "",
         "The crossings are slow and cold (ss, 1.71 V, -20 C, typical passives), fast and hot at low supply "
         "(ff, 1.71 V, 85 C, typical passives), slow and cold with low passives, and fast and hot "
         "(ff, 1.89 V, 85 C) with high passives. The loop, cmloop and startup benches run with the code "
         "that the trim search finds at that crossing.",
-        "",
-        "| Crossing | Bench | Figures |",
-        "|---|---|---|",
     ]
-    text += [f"| {corner} | {bench} | {result} |" for corner, bench, result in rows]
+    text += tables(rows, "Crossing")
     text += [
         "",
         "## Comparator offset",
         "",
         f"{args.samples} mismatch samples of the comparator's characterisation deck at each sign-off corner "
         "(least..greatest and sigma).",
-        "",
-        "| Corner | Figures |",
-        "|---|---|",
     ]
-    text += [f"| {corner} | {result} |" for corner, result in offsets]
+    text += tables(offsets, "Corner")
     Path(args.out).write_text("\n".join(text) + "\n")
 
 
