@@ -59,9 +59,13 @@ rc31 c31s c3_1 1k
 vc30 c30s 0 {c3b0 * vdd}
 rc30 c30s c3_0 1k
 
+* BAND, 1 MHz
+vband2 band2s 0 0
+rband2 band2s band2 1k
+
 * MODULATOR
 xdut vdd 0 inp inn tstp tstn test clk rst_n vcm vrefp vrefn vthp vthn ibias
-+ c2_3 c2_2 c2_1 c2_0 c3_3 c3_2 c3_1 c3_0 up dn sdo frame ctdsm
++ c2_3 c2_2 c2_1 c2_0 c3_3 c3_2 c3_1 c3_0 band2 up dn sdo frame ctdsm
 
 * LOADS
 cup up 0 20f
