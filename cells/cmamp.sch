@@ -15,7 +15,7 @@ C {devices/lab_pin.sym} 20 870 0 0 {name=l7 lab=tailp}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l8 lab=vbn}
 C {devices/lab_pin.sym} 20 930 0 0 {name=l9 lab=vss}
 C {devices/lab_pin.sym} 20 900 0 0 {name=l10 lab=vss}
-T {20 uA, mirrors the opamp reference} 60 840 0 0 0.2 0.2 {}
+T {25 uA, mirrors the opamp reference at 2.5 times} 60 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 900 0 0 {name=MT2 L=1 W=10 nf=1 mult=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 870 0 0 {name=l11 lab=tailn}
 C {devices/lab_pin.sym} 480 900 0 0 {name=l12 lab=vbn}
