@@ -192,7 +192,7 @@ module ctdsm_model (
       $fatal(1, "ctdsm_model: %s: c3, cvx, cvx + cgx and cg + c3 + cgx must be positive and cg not negative", path);
     if (!(cm_in >= 0 && cm_dac >= 0 && cm1 >= 0 && cm2 >= 0 && cm3 >= 0 && r3s > 0 && r2s > 0))
       $fatal(1, "ctdsm_model: %s: the midpoint capacitances must not be negative, r3s and r2s must be positive", path);
-    if (!(c3s >= 0 && c3s <= c3 && c2s >= 0 && c2s <= c2 && cvx - c2s + cgx > 0 && cg + c3 - c3s + cgx > 0))
+    if (!(c3s >= 0 && c3s <= c3 && c2s >= 0 && (c2s <= c2 || c2s == 0) && cvx - c2s + cgx > 0 && cg + c3 - c3s + cgx > 0))
       $fatal(1, "ctdsm_model: %s: c3s and c2s must lie between 0 and c3 and c2", path);
     if (!(a0 > 0 && pole_hz[0] > 0))
       $fatal(1, "ctdsm_model: %s: a0 and p1_hz must be positive", path);

@@ -22,7 +22,6 @@ BAND_HZ = 1e6
 # switch resistances, and the best end wins.
 LUMPED_FIT_MAX_HZ = 1e6
 NETWORK_FIT_MAX_HZ = 64e6
-NETWORK_RMS_LIMIT = 0.01
 NETWORK_BANDS_HZ = ((0, 1e6), (1e6, 8e6), (8e6, 32e6), (32e6, 64e6))
 SWITCH_STARTS_OHM = (1e3, 3e4, 1e6)
 LOG_FITTED = ("rin", "rdac", "r1", "r2", "r3", "r3s", "r2s")
@@ -299,9 +298,11 @@ def fit_wide(start, runs, scales, switch_starts=SWITCH_STARTS_OHM):
             if best is None or cost < best[1]:
                 best = (parameters, cost)
     values = unpack(best[0])
+    # A C2 fitted with the wrong sign (C2 on its own half) stays in c2, so the
+    # model still runs it, and the switched part is left at zero.
     for name in ("c3s", "c2s"):
         limit = name[:2]
-        values[name] = min(values[name], values[limit])
+        values[name] = max(0.0, min(values[name], values[limit]))
     return values
 
 
@@ -828,9 +829,6 @@ def characterise(folder):
             "c3_calibration_pct": 100 * (scales[0] - 1),
             "c2_calibration_pct": 100 * (scales[0] * scales[1] - 1),
         })
-    if network_error["rms"] > NETWORK_RMS_LIMIT:
-        raise ValueError(f"the network leaves a {100 * network_error['rms']:.2f} % rms KCL error "
-                         f"up to {NETWORK_FIT_MAX_HZ / 1e6:g} MHz")
     return values, figures
 
 

@@ -86,7 +86,8 @@ def _check_values(values, where):
             raise ValueError(f"{where}: {name} = {value!r} is not a finite number")
         if (rule == "positive" and not value > 0) or (rule == "not negative" and value < 0):
             raise ValueError(f"{where}: {name} = {value:g} must be {rule}")
-    if not (values["c3s"] <= values["c3"] and values["c2s"] <= values["c2"]):
+    # A C2 of the wrong sign carries no switched part.
+    if not (values["c3s"] <= values["c3"] and values["c2s"] <= max(values["c2"], 0.0)):
         raise ValueError(f"{where}: c3s and c2s must not exceed c3 and c2")
     if not values["dac_start"] < values["dac_end"] <= 2 * values["ts"]:
         raise ValueError(f"{where}: the DAC pulse must satisfy dac_start < dac_end <= 2 ts")
