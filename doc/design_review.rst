@@ -271,16 +271,21 @@ reviewed again.
      - degrades margin
      - Estimated wire loads on the inter-block nets and on the comparator's
        and DAC's internal nets, each with its basis, until those blocks are
-       drawn.
+       drawn. The DAC's side areas had opposite signs (+0.73 % and -0.32 % at
+       ss_cold), which a skew of its switch-gate drive removes.
      - function bench and the comparator and DAC characterisation decks with
-       the loads; ``signoff/pending`` keeps the estimate open
+       the loads (``doc/crossings.md``); ``signoff/pending`` keeps the
+       estimate open
    * - DR24
      - At ff, 1.89 V, 85 C the dn comparator fired one edge early at 1 mV
        overdrive, recorded as a slow decision.
      - measures wrong (record)
-     - See ``doc/failures.md``: a threshold-magnitude error common to both
-       comparators from kickback onto the signal source.
-     - comparator characterisation at every crossing, ``decisions_wrong`` 0
+     - The fault was a threshold error of about 1 mV common to both
+       comparators, from kickback onto the signal source. Each input pair has
+       a tail of its own, each threshold input a 1.9 kOhm and 0.25 pF filter,
+       and cross-coupled overlap devices cancel the other comparator's kick.
+     - comparator characterisation at every crossing (``decisions_wrong`` 0,
+       ``doc/crossings.md``)
    * - DR25
      - The opamp's headroom budget at ss_cold had no bench at any corner.
      - measures wrong

@@ -65,6 +65,7 @@ The stretch row for SNDR (66 dB) is missed at every corner, and the loaded UGB i
 | vthp, vthn | reference | VCM + 50 mV and VCM - 50 mV |
 | ibias | bias | 10 uA sunk |
 | c2[3:0], c3[3:0] | input | bank codes, equal for both banks, from `top/bank_codes.spice` (6 at tt, 2 at ss_cold, 12 at ff_hot) |
+| band2 | input | held low (1 MHz band); high cuts 6 of the 11 fixed C3 units and 24 of C2's, for a 2 MHz band that is not built |
 | up, dn | output | 1.5-bit code, valid from 2 ns after the rising clock edge |
 | sdo, frame | output | test-mode sum, MSB first, while frame is high |
 
@@ -75,10 +76,11 @@ The stretch row for SNDR (66 dB) is missed at every corner, and the loaded UGB i
 - `make layout` draws the five core cells and both levels of the core into `build/layout/` from the Magic scripts in `layout/`.
 - `make test` netlists every cell from its schematic and runs the measurement-code tests. CI (`.ci/run`) installs what it uses, calls `make layout` and `make test`, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
 - `make trim` runs the trim search at tt, ss_cold and ff_hot and writes the code table `top/bank_codes.spice`. The trim bench fails in CI when the table and the search disagree.
-- `make crossings` runs each block's shortest bench at the corner crossings, outside CI, and writes `doc/crossings.md`.
+- `make crossings` runs each block's shortest bench at the corner crossings, outside CI, and writes `doc/crossings.md` and the loop bench's second code, the highest that any crossing's trim search finds, into `top/loop_code.spice`.
+- `make long` runs four 4096-clock transistor records of the whole modulator at tt and at ss_cold (`WORKERS` at once, one thread each) and the model with its noise off on the same inputs, outside CI, and writes `doc/long.md`.
 - `make plot` writes `doc/plots/core_layout.png` from the extracted core's GDS.
 - `make run` simulates the modulator at tt and runs the model bench there. It writes `build/run/spectrum.png`, the output spectrum of the transistors' 512-clock sine segment, and `build/run/model_spectrum.png`, the model's 16384-clock spectrum, and prints the figures of both. `doc/plots/spectrum_tt.png` is the transistor plot from the schematic run of 2026-12-21, before the core was drawn.
-- `make sweeps` runs the model over input level, bank code and opamp bandwidth at each corner, outside CI, and writes `doc/sweeps.md` and `doc/plots/sndr_level.png`.
+- `make sweeps` runs the model over input level, bank code, opamp bandwidth and the resistor set at each corner, outside CI, and writes `doc/sweeps.md` and `doc/plots/sndr_level.png`.
 - `make plots` writes the datasheet's model spectrum and loop-gain plots into `doc/plots/`.
 - `make testmode` runs the transistor modulator with the test-mode logic joined through ngspice's d_cosim at each corner and level, outside CI, and writes `doc/testmode.md`.
 

@@ -12,7 +12,7 @@ dumptail-ctdsm is a second-order continuous-time delta-sigma modulator in SKY130
                                                                                └──► up, dn ─► [testmode] ─► sdo, frame
 ```
 
-The resonator realises L(s) = (a1 s + a0)/(s² + ω0²) with a1·Ts = 2.276, a0·Ts² = 1.236 and ω0·Ts = 0.0567, which puts the NTF zeros at ±0.577 MHz. C2 from each vx to the opposite output cancels the first-order term of the denominator. C2 and C3 are built from one 4.2 µm MIM unit, C3 = (14 + code) units and C2 four times that, so their ratio holds at every corner and one code trims both banks. The loop-filter core (opamp, cmamp, lf_res and both banks) is drawn in Magic as `ctdsm_core`, and every transistor figure below comes from its capacitance-only extraction.
+The resonator realises L(s) = (a1 s + a0)/(s² + ω0²) with a1·Ts = 2.276, a0·Ts² = 1.236 and ω0·Ts = 0.0567, which puts the NTF zeros at ±0.577 MHz. C2 from each vx to the opposite output cancels the first-order term of the denominator. C2 and C3 are built from one 4.6 µm MIM unit. C3 is 11 + code units (5 fixed, 6 that band2 cuts and a 4-bit binary part) and C2 is four times that and one more fixed unit, which takes up the opamp's finite-bandwidth share at the low codes, so the ratio holds at every corner and one code trims both banks. Every switched unit has lvt transmission gates at both plates and lvt ties that hold a cut unit at VCM. The loop-filter core (opamp, cmamp, lf_res and both banks) is drawn in Magic as `ctdsm_core`, and every transistor figure below comes from its capacitance-only extraction.
 
 ## Pins
 
@@ -28,6 +28,7 @@ The resonator realises L(s) = (a1 s + a0)/(s² + ω0²) with a1·Ts = 2.276, a0�
 | vthp, vthn | reference | VCM + 50 mV and VCM − 50 mV (comparator thresholds ±0.1 V differential) |
 | ibias | bias | 10 µA sunk |
 | c2[3:0], c3[3:0] | input | bank codes, equal for both banks (table below) |
+| band2 | input | low for the 1 MHz band; high cuts 6 of the 11 fixed units of C3 (24 of C2) and ties them to VCM, reserved for a 2 MHz band that is not built |
 | up, dn | output | 1.5-bit code (+1 up, −1 dn, 0 neither), valid from 2 ns after the rising edge that decides it until the next rising edge |
 | sdo, frame | output | test-mode sum, MSB first, while frame is high |
 
@@ -53,7 +54,7 @@ The trim search (bench `trim`) fits the resonance of vq/vin with the DAC held at
 | ss_cold | ss, 1.71 V, −20 °C, high | 2 | 0.580 | 27.3 |
 | ff_hot | ff, 1.89 V, 85 °C, low | 12 | 0.582 | 14.2 |
 
-f0 and Q are the trim bench's fit at the table code on the extracted core, from the CI run named under Performance. Codes 0 to 15 span 0.70 to 1.45 of the tt need in 5 % steps, and `doc/sweeps.md` gives the resonance two codes either side of each table code.
+f0 and Q are the trim bench's fit at the table code on the extracted core, from the CI run named under Performance. Codes 0 to 15 span 0.65 to 1.53 of the tt need in steps of one unit. The trim search at the four corner crossings finds codes 2 to 13 (`doc/crossings.md`).
 
 ## Performance
 

@@ -198,6 +198,7 @@ Each entry is a failure met while building, with its cause and the fix taken.
 ## Long records over the simulation count
 - Failure: `make long` characterised each corner while the records of the corner before were already running, so the characterisation's two decks ran on top of the workers' records.
 - Fix: every corner is characterised before the first record starts.
+
 ## Bank switches with nf fingers off their model bin
 - Failure: the first lvt bank netlist gave each switch of an N-unit bit nf=N and N times the unit width. At tt, the C2 bit-0 NMOS (W=4.8, nf=4) stopped the AC run with "Pclm = -0.22 is not positive", and a W=6, nf=4 device read 24.8 kOhm where four 1.5 um devices read about 1 kOhm.
 - Cause: ngspice picks the kit's model bin from the total width but evaluates the size terms with the width of one finger, so the finger width falls outside the bin and the parameters are extrapolated.
@@ -254,6 +255,7 @@ The extracted banks with the new ties (AC deck on `build/extracted/bank_c3.spice
 | ff_hot | 222.5 | 68.3 | 66.5 | 10.04 | 8.4 to 15.6 |
 
 - Not fixed: the window is nearly closed. ff_hot is 0.04 above its Q limit and ss_cold sample 7 reads Q 452 (eps 0.0002), so 0.01 um of R3 either way fails one of them. pm at code 14 at ss_cold is 57.4 degrees (57.0 in the worst sample), so a larger bias costs the margin. The trim search still finds codes 6, 2 and 12. The opamp's supply current rises by about a quarter, and the power row (function bench) was not rerun.
+
 ## Comparator threshold moved by corner
 - Failure: `make crossings` recorded a wrong dn decision at 1 mV overdrive for fast, hot devices with high passives (ff, 1.89 V, 85 C). The dn output was already high one edge early, at vq = -0.099 V. The ramp deck read both trip points 1.06 mV toward zero at ff_hot and 0.94 to 1.0 mV away from zero at slow_cold (0.125 mV ramp steps, schematic), so the fault was a threshold error common to both comparators, not a slow decision or a dn offset.
 - Cause: each side of the latch summed one 0.95 V gate and one 0.85 V gate on a shared tail, so at the threshold the signal device carried most of the current on one side and the threshold device on the other. The common kick of the input channel charge then turned into a differential error in proportion to the difference between the 1 kOhm and 0.5 pF signal source and the 100 Ohm threshold source, weighted by the gm imbalance, which depends on the inversion level. The dummies could centre this at one corner only. The other comparator's decision also reached von and vop through the input devices' overlap capacitance.
