@@ -14,27 +14,31 @@ A test mode lets a production tester read gain and offset. It selects the input 
 
 ## Results
 
-The loop-filter core (opamp, cmamp, lf_res, bank_c3 and bank_c2) is drawn in Magic, and every transistor figure below simulates its capacitance-only extraction, with the input mux, the comparators and the DAC from their schematics (source: extracted). Model figures come from the real-number model (`model/`) with parameters that the model bench characterised from that extraction at the same corner (source: model). The figures come from `signoff run signoff/ctdsm.toml`, run by CI (`.ci/run`, with HOME unset) on a clean clone of commit ad33222 on 2026-12-22.
+The loop-filter core (opamp, cmamp, lf_res, bank_c3 and bank_c2) is drawn in Magic, and every transistor figure below simulates its capacitance-only extraction, with the input mux, the comparators and the DAC from their schematics (source: extracted). Model figures come from the real-number model (`model/`) with parameters that the model bench characterised from that extraction at the same corner (source: model). The figures come from `signoff run signoff/ctdsm.toml`, run by CI (`.ci/run`, with HOME unset) on a clean clone of commit b35f727 on 2026-12-22. The headroom row runs the opamp, the cmamp and the resonator resistors from their schematics at DC (source: schematic).
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| sndr, −3 dBFS in the 1 MHz band, thermal noise included | at least 60 dB | 65.1 | 63.7 | 64.1 | model |
+| sndr, −3 dBFS in the 1 MHz band, thermal noise included, lowest of three tones | at least 60 dB | 63.3 | 65.4 | 63.1 | model |
+| sndr, mean of the three tones | none | 64.5 | 65.5 | 63.9 | model |
 | sndr_stretch | at least 66 dB (stretch) | missed | missed | missed | model |
-| input-referred thermal noise in the band (estimate from .noise) | none | −74.5 dBFS | −74.9 dBFS | −74.1 dBFS | extracted, .noise |
-| agreement, sinc2/32 outputs of model and transistors, RMS difference | at most 2 %FS | 0.10 | 0.19 | 0.10 | model and extracted |
-| function, sinc2/32 error at 250 kHz and −6 dBFS | at most 2 %FS | 0.53 | 0.62 | 0.55 | extracted |
-| gain, least-squares fit of the sinc2/32 outputs (0.995 for an ideal loop) | none | 0.992 | 0.989 | 0.991 | extracted |
-| power, supply and references | at most 7 mW at tt | 1.16 | 1.04 | 1.28 | extracted |
-| ugb, unity crossing of the loaded opamp gain vo/vg | at least 100 MHz | 259 | 343 | 211 | extracted |
-| loop-gain crossing above 10 MHz | none | 147 MHz | 206 MHz | 132 MHz | extracted |
-| pm_diff, phase margin at that loop-gain crossing | at least 55° | 70.9 | 74.4 | 70.2 | extracted |
-| pm_cm, common-mode loop | at least 50° | 80.2 | 81.4 | 74.4 | extracted |
-| psrr at 1 MHz, input-referred, worst of 20 mismatch samples | at least 40 dB | 74.7 | 60.5 | 72.9 | extracted |
-| startup, worse of a 5 µs and a 100 ns supply ramp | at most 1 µs | 0.44 | 0.67 | 0.36 | extracted |
-| output CM at the start-up operating point (project row) | 0.89 to 0.91 V | 0.9007 | 0.9008 | 0.9007 | extracted |
+| input-referred thermal noise in the band (estimate from .noise) | none | −74.8 dBFS | −75.2 dBFS | −74.4 dBFS | extracted, .noise |
+| model's network fit, RMS KCL error up to 64 MHz (project row) | at most 1 % | 0.15 | 0.22 | 0.10 | model and extracted |
+| agreement, sinc2/32 outputs of model and transistors, RMS difference | at most 2 %FS | 0.16 | 0.12 | 0.14 | model and extracted |
+| function, sinc2/32 error at 250 kHz and −6 dBFS | at most 2 %FS | 0.43 | 0.53 | 0.55 | extracted |
+| gain, least-squares fit of the sinc2/32 outputs (0.995 for an ideal loop) | none | 0.992 | 0.990 | 0.991 | extracted |
+| power, supply and references | at most 7 mW at tt | 1.44 | 1.30 | 1.58 | extracted |
+| ugb, unity crossing of the loaded opamp gain vo/vg | at least 100 MHz | 261 | 382 | 221 | extracted |
+| loop-gain crossing above 10 MHz | none | 153 MHz | 175 MHz | 139 MHz | extracted |
+| pm_diff, phase margin at that loop-gain crossing | at least 55° | 66.8 | 61.6 | 68.1 | extracted |
+| ugb and pm_diff at code 13, the highest crossing code | none | 220 MHz, 63.4° | 289 MHz, 57.7° | 205 MHz, 66.8° | extracted |
+| pm_cm, common-mode loop | at least 50° | 80.8 | 89.4 | 76.3 | extracted |
+| psrr at 1 MHz, input-referred, worst of 20 mismatch samples | at least 40 dB | 75.9 | 68.2 | 76.8 | extracted |
+| startup, worse of a 5 µs and a 100 ns supply ramp | at most 1 µs | 0.45 | 0.66 | 0.37 | extracted |
+| output CM at the start-up operating point (project row) | 0.89 to 0.91 V | 0.9010 | 0.9011 | 0.9011 | extracted |
 | bank code of the trim search against the table (project row) | 0 codes apart | 6 / 6 | 2 / 2 | 12 / 12 | extracted |
-| resonator Q at the table code (project row) | at least 10 | 19.6 | 27.3 | 14.2 | extracted |
-| resonator Q, worst of 10 mismatch samples (project row) | at least 5 | 16.3 | 15.0 | 12.5 | extracted |
+| resonator Q at the table code (project row) | at least 10 | 15.3 | 25.7 | 10.03 | extracted |
+| resonator Q, worst of 10 mismatch samples (project row) | at least 5 | 11.7 | 17.1 | 8.4 | extracted |
+| opamp headroom, smallest Vds − Vdsat of the signal path at vq = 0 and 0.25 V a side (project row) | at least 50 mV | 150 | 98 | 169 | schematic |
 | logic, failed checks of the self-checking bench | 0 | 0 | | | model and RTL |
 | reset, unknown outputs after reset | 0 | 0 | | | RTL in Icarus |
 | setup slack, slow corner, 5 % derate | at least 0 ns | 2.67 | | | routed logic |
@@ -43,11 +47,11 @@ The loop-filter core (opamp, cmamp, lf_res, bank_c3 and bank_c2) is drawn in Mag
 | hold slack, fast corner | at least 0 ns | 0.11 | | | routed logic |
 | route, detailed-route and DRC violations | 0 | 0 | | | routed logic |
 
-The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -20 C, passives high) and ff_hot (ff, 1.89 V, 85 C, passives low). The agreement bench runs the model with its noise source off, so that the model and the transistors see the same input. The ugb row reads the unity crossing of the opamp's loaded gain vo/vg, and pm_diff is taken at the loop gain's own crossing, which lies lower. The 100 ns ramp sets the start-up time at every corner, and the 5 us ramp reads 0 us. The bank codes are 6, 2 and 12 at tt, ss_cold and ff_hot, and the trim search finds the same codes. The test mode, run on the transistors with the logic joined through d_cosim, is recorded in `doc/testmode.md`, and the model's sweeps over input level, bank code and opamp bandwidth in `doc/sweeps.md`.
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -20 C, passives high) and ff_hot (ff, 1.89 V, 85 C, passives low). The model bench runs three tones near 150, 250 and 350 kHz with their own noise seeds and the sndr row takes the lowest. The agreement bench runs the model with its noise source off, so that the model and the transistors see the same input. The ugb row reads the unity crossing of the opamp's loaded gain vo/vg, and pm_diff is taken at the loop gain's own crossing, which lies lower. The loop bench runs a second time at code 13, the highest code that the trim search finds at any corner crossing (`top/loop_code.spice`). The 100 ns ramp sets the start-up time at every corner, and the 5 us ramp reads 0 us. The bank codes are 6, 2 and 12 at tt, ss_cold and ff_hot, and the trim search finds the same codes. The test mode, run on the transistors with the logic joined through d_cosim, is recorded in `doc/testmode.md` (a run on the first drawn core), and the model's sweeps in `doc/sweeps.md`.
 
-The stretch row for SNDR (66 dB) is missed at every corner, and the loaded UGB is below the plan's 300 MHz budget at tt and ff_hot, because the drawn banks load the opamp's outputs (`doc/failures.md`). signoff judges a row on the cells that a bench instantiates itself, so the locked ugb, pm_diff and pm_cm rows name `ctdsm_core_open` and the psrr and startup rows name `ctdsm_core`, the levels that the benches instantiate.
+The banks are built from one 4.6 um MIM unit with lvt transmission gates at both plates and lvt ties that hold a cut unit at VCM. C3 is 11 + code units, of which band2 can cut 6, and C2 is four times that and one more fixed unit. The switches are sized for an RC corner of about 210 MHz (C3) and 34 MHz (C2) at ss_cold, which is what the loop's phase margin at the highest code allows, and the opamp's mirrors run 1.25 times the 10 uA reference, so that the resonator's Q stays at 10 or more over the corners (`doc/failures.md`). The Q margin is thin: ff_hot reads Q 10.03 and the most nearly cancelled ss_cold sample Q 438. The stretch row for SNDR (66 dB) is missed at every corner, and the loaded UGB is below the plan's 300 MHz budget at tt and ff_hot.
 
-`signoff run signoff/core.toml` (SIGNOFF PASS in the same CI run) holds the drawn core to DRC (the kit's KLayout deck and Magic's full rules) and LVS at both levels, and to one row of its own: supply rejection of `ctdsm_core` alone, with the DAC ends held at VCM through 300 Ohm, at least 40 dB in 20 mismatch samples at each corner (worst 71.1, 59.2 and 67.9 dB at tt, ss_cold and ff_hot in the same CI run). The corner crossings and the comparator offset are recorded in `doc/crossings.md`. At one crossing (slow, cold devices with low passives) the resonance lies past code 15, and at fast, hot devices with a 1.89 V supply the comparator made one wrong decision at 1 mV overdrive. `signoff/pending` lists both.
+`signoff run signoff/core.toml` (SIGNOFF PASS in the same CI run) holds the drawn core to DRC (the kit's KLayout deck and Magic's full rules) and LVS at both levels and to two rows of its own: supply rejection of `ctdsm_core` alone with the DAC ends held at VCM through 300 Ohm, at least 40 dB in 20 mismatch samples at each corner (worst 76.4, 75.8 and 75.0 dB at tt, ss_cold and ff_hot), and the largest difference between the two halves' extracted capacitance on vg, vx and vo, at most 1 fF (0.29 fF). The planted layout slip `one_sided_vcm_lane` fails the second row. C3's array sits at the centre of C2's, vss shields separate the buses of each pair, and `ctdsm_core` measures 0.133 mm2 against the plan's 0.10 mm2 target. The corner crossings and the comparator offset are recorded in `doc/crossings.md`, where every trim code lies between 2 and 13 and the comparators make no wrong decision. Four 4096-clock transistor records at tt and at ss_cold (`doc/long.md`, run from commit b6129bc, outside CI) read mean in-band SNDR of 64.74 and 66.61 dB, against 64.73 and 66.80 dB for the model with its noise off on the same inputs.
 
 ![Drawn loop-filter core](doc/plots/core_layout.png)
 

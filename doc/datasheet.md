@@ -50,35 +50,39 @@ The trim search (bench `trim`) fits the resonance of vq/vin with the DAC held at
 
 | Corner | Devices, supply, temperature, passives | Code | f0 (MHz) | Q |
 |---|---|---|---|---|
-| tt | tt, 1.8 V, 27 °C, typical | 6 | 0.571 | 19.6 |
-| ss_cold | ss, 1.71 V, −20 °C, high | 2 | 0.580 | 27.3 |
-| ff_hot | ff, 1.89 V, 85 °C, low | 12 | 0.582 | 14.2 |
+| tt | tt, 1.8 V, 27 °C, typical | 6 | 0.585 | 15.3 |
+| ss_cold | ss, 1.71 V, −20 °C, high | 2 | 0.591 | 25.7 |
+| ff_hot | ff, 1.89 V, 85 °C, low | 12 | 0.576 | 10.03 |
 
 f0 and Q are the trim bench's fit at the table code on the extracted core, from the CI run named under Performance. Codes 0 to 15 span 0.65 to 1.53 of the tt need in steps of one unit. The trim search at the four corner crossings finds codes 2 to 13 (`doc/crossings.md`).
 
 ## Performance
 
-The figures come from `signoff run signoff/ctdsm.toml`, run by CI (`.ci/run`, with HOME unset) on a clean clone of commit ad33222 on 2026-12-22. Transistor figures simulate the capacitance-only extraction of the drawn core, with the input mux, the comparators and the DAC from their schematics (source: extracted). Model figures come from the real-number model with parameters that the model bench characterised from that extraction at the same corner (source: model).
+The figures come from `signoff run signoff/ctdsm.toml`, run by CI (`.ci/run`, with HOME unset) on a clean clone of commit b35f727 on 2026-12-22. Transistor figures simulate the capacitance-only extraction of the drawn core, with the input mux, the comparators and the DAC from their schematics (source: extracted). Model figures come from the real-number model with parameters that the model bench characterised from that extraction at the same corner (source: model).
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| sndr, −3 dBFS in the 1 MHz band, thermal noise included | at least 60 dB | 65.1 | 63.7 | 64.1 | model |
+| sndr, −3 dBFS in the 1 MHz band, thermal noise included, lowest of three tones | at least 60 dB | 63.3 | 65.4 | 63.1 | model |
+| sndr, mean of the three tones | none | 64.5 | 65.5 | 63.9 | model |
 | sndr_stretch | at least 66 dB (stretch) | missed | missed | missed | model |
-| input-referred thermal noise in the band (estimate from .noise) | none | −74.5 dBFS | −74.9 dBFS | −74.1 dBFS | extracted, .noise |
-| agreement, sinc2/32 outputs of model and transistors, RMS difference | at most 2 %FS | 0.10 | 0.19 | 0.10 | model and extracted |
-| function, sinc2/32 error at 250 kHz and −6 dBFS | at most 2 %FS | 0.53 | 0.62 | 0.55 | extracted |
-| gain, least-squares fit of the sinc2/32 outputs (0.995 for an ideal loop) | none | 0.992 | 0.989 | 0.991 | extracted |
-| power, supply and references | at most 7 mW at tt | 1.16 | 1.04 | 1.28 | extracted |
-| ugb, unity crossing of the loaded opamp gain vo/vg | at least 100 MHz | 259 | 343 | 211 | extracted |
-| loop-gain crossing above 10 MHz | none | 147 MHz | 206 MHz | 132 MHz | extracted |
-| pm_diff, phase margin at that loop-gain crossing | at least 55° | 70.9 | 74.4 | 70.2 | extracted |
-| pm_cm, common-mode loop | at least 50° | 80.2 | 81.4 | 74.4 | extracted |
-| psrr at 1 MHz, input-referred, worst of 20 mismatch samples | at least 40 dB | 74.7 | 60.5 | 72.9 | extracted |
-| startup, worse of a 5 µs and a 100 ns supply ramp | at most 1 µs | 0.44 | 0.67 | 0.36 | extracted |
-| output CM at the start-up operating point (project row) | 0.89 to 0.91 V | 0.9007 | 0.9008 | 0.9007 | extracted |
+| input-referred thermal noise in the band (estimate from .noise) | none | −74.8 dBFS | −75.2 dBFS | −74.4 dBFS | extracted, .noise |
+| model's network fit, RMS KCL error up to 64 MHz (project row) | at most 1 % | 0.15 | 0.22 | 0.10 | model and extracted |
+| agreement, sinc2/32 outputs of model and transistors, RMS difference | at most 2 %FS | 0.16 | 0.12 | 0.14 | model and extracted |
+| function, sinc2/32 error at 250 kHz and −6 dBFS | at most 2 %FS | 0.43 | 0.53 | 0.55 | extracted |
+| gain, least-squares fit of the sinc2/32 outputs (0.995 for an ideal loop) | none | 0.992 | 0.990 | 0.991 | extracted |
+| power, supply and references | at most 7 mW at tt | 1.44 | 1.30 | 1.58 | extracted |
+| ugb, unity crossing of the loaded opamp gain vo/vg | at least 100 MHz | 261 | 382 | 221 | extracted |
+| loop-gain crossing above 10 MHz | none | 153 MHz | 175 MHz | 139 MHz | extracted |
+| pm_diff, phase margin at that loop-gain crossing | at least 55° | 66.8 | 61.6 | 68.1 | extracted |
+| ugb and pm_diff at code 13, the highest crossing code | none | 220 MHz, 63.4° | 289 MHz, 57.7° | 205 MHz, 66.8° | extracted |
+| pm_cm, common-mode loop | at least 50° | 80.8 | 89.4 | 76.3 | extracted |
+| psrr at 1 MHz, input-referred, worst of 20 mismatch samples | at least 40 dB | 75.9 | 68.2 | 76.8 | extracted |
+| startup, worse of a 5 µs and a 100 ns supply ramp | at most 1 µs | 0.45 | 0.66 | 0.37 | extracted |
+| output CM at the start-up operating point (project row) | 0.89 to 0.91 V | 0.9010 | 0.9011 | 0.9011 | extracted |
 | bank code of the trim search against the table (project row) | 0 codes apart | 6 / 6 | 2 / 2 | 12 / 12 | extracted |
-| resonator Q at the table code (project row) | at least 10 | 19.6 | 27.3 | 14.2 | extracted |
-| resonator Q, worst of 10 mismatch samples (project row) | at least 5 | 16.3 | 15.0 | 12.5 | extracted |
+| resonator Q at the table code (project row) | at least 10 | 15.3 | 25.7 | 10.03 | extracted |
+| resonator Q, worst of 10 mismatch samples (project row) | at least 5 | 11.7 | 17.1 | 8.4 | extracted |
+| opamp headroom, smallest Vds − Vdsat of the signal path at vq = 0 and 0.25 V a side (project row) | at least 50 mV | 150 | 98 | 169 | schematic |
 | logic, failed checks of the self-checking bench | 0 | 0 | | | model and RTL |
 | reset, unknown outputs after reset | 0 | 0 | | | RTL in Icarus |
 | setup slack, slow corner, 5 % derate | at least 0 ns | 2.67 | | | routed logic |
@@ -89,7 +93,9 @@ The figures come from `signoff run signoff/ctdsm.toml`, run by CI (`.ci/run`, wi
 
 The agreement bench runs the model with its noise source off, so that the model and the transistors see the same input. Two crossings must not be confused. The ugb row reads the unity crossing of the opamp's loaded gain vo/vg, which is what sets the resonator's Q. The loop gain of the resonator's differential loop crosses lower, because the feedthrough of C3 lifts vo/vg at high frequency, and pm_diff is taken there. Power is a row at tt only. The logic rows run once, the flow at the standard cells' own slow (ss, 100 °C, 1.60 V) and fast (ff, −40 °C, 1.95 V) corners. The logic is 221 cells (2106 µm²) after synthesis.
 
-The rows ugb, pm_diff, pm_cm, psrr and startup are judged on the drawn core, the level that each bench instantiates. `signoff run signoff/core.toml` holds the drawn core to DRC (the kit's KLayout deck and Magic's full rules), LVS at both levels and supply rejection of the core alone (SIGNOFF PASS in the same run).
+The rows ugb, pm_diff, pm_cm, psrr and startup are judged on the drawn core, the level that each bench instantiates. The model bench's sndr is the lowest of three tones near 150, 250 and 350 kHz, each with its own noise seed, and the loop bench runs a second time at code 13, the highest code that the trim search finds at any corner crossing. The headroom row runs the opamp, the cmamp and the resonator resistors from their schematics at DC (source: schematic). `signoff run signoff/core.toml` holds the drawn core to DRC (the kit's KLayout deck and Magic's full rules), LVS at both levels, supply rejection of the core alone (worst 76.4, 75.8 and 75.0 dB in 20 samples at tt, ss_cold and ff_hot) and the largest difference between the halves' extracted capacitance on vg, vx and vo (0.29 fF against at most 1 fF), SIGNOFF PASS in the same run.
+
+The resonator's Q margin is thin: ff_hot reads 10.03 against the project's limit of 10, and the most nearly cancelled ss_cold mismatch sample reads 438. Four 4096-clock transistor records at tt and at ss_cold (`doc/long.md`, run from commit b6129bc) read mean in-band SNDR of 64.74 and 66.61 dB, against 64.73 and 66.80 dB for the model with its noise off on the same inputs.
 
 ## Test mode
 
@@ -106,7 +112,7 @@ We number the rising edges from edge 0, the first after which the second test fl
 
 sdo and frame are registered and low outside the frame. The tester applies −0.5, 0 and +0.5 of full scale (tstp − tstn = −0.3, 0 and +0.3 V) and reads the sums S−, S0 and S+. The offset is S0/1024 of full scale and is not trimmed, and the gain is (S+ − S−)/1024, 1 for an ideal modulator.
 
-The test-mode runs of `doc/testmode.md` (2026-12-22, commit ad33222, outside CI) applied the three levels at each corner to the transistor modulator with the extracted core, with the logic in Icarus joined through ngspice's d_cosim. The sum read from sdo equalled the count of up − dn over the same 1024 clocks in every run.
+The test-mode runs of `doc/testmode.md` (2026-12-22, commit ad33222, outside CI, on the first drawn core before the second-pass banks) applied the three levels at each corner to the transistor modulator with the extracted core, with the logic in Icarus joined through ngspice's d_cosim. The sum read from sdo equalled the count of up − dn over the same 1024 clocks in every run.
 
 | Corner | S− | S0 | S+ | Gain | Offset (% FS) |
 |---|---|---|---|---|---|
