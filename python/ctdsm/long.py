@@ -2,7 +2,6 @@ import argparse
 import datetime
 import json
 import math
-import re
 import subprocess
 import sys
 import time
@@ -12,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import TS, characterise, cli, function, model, spectrum, wrdata
+from .sweeps import read_figures
 
 CORNERS = ["tt", "ss_cold"]
 TONES_KHZ = [150, 250, 350, 250]
@@ -21,7 +21,6 @@ SETTLE_CLOCKS = 256
 LEVEL_DBFS = -3.0
 FIRST_OCTAVE_HZ = 62.5e3
 LAST_OCTAVE_HZ = 32e6
-FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 NETWORK_BANDS = ["network_error_1mhz_pct", "network_error_8mhz_pct", "network_error_32mhz_pct",
                  "network_error_64mhz_pct", "network_lumped_error_max_pct"]
 GAIN_BANDS = {"gain_error_1mhz_pct": "up to 1 MHz", "gain_error_8mhz_pct": "1 to 8 MHz",
@@ -239,18 +238,6 @@ def timing_report(path, params_path):
 
 
 # CORNER
-def read_figures(path):
-    figures = {}
-    for line in Path(path).read_text(errors="replace").splitlines():
-        match = FIGURE_LINE.match(line.strip())
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pass
-    return figures
-
-
 def characterised(args, corner):
     """The model bench at one corner, for its parameters, header and extracted netlist."""
     out = Path(args.scratch) / corner / "signoff"

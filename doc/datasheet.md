@@ -132,17 +132,18 @@ An offset of 0 means less than one count, about 0.1 % of full scale. The gain fr
 
 ![Drawn loop-filter core](plots/core_layout.png)
 
-- The model spectrum is the tt model bench's standard run: 512 settling clocks, then 16384 clocks of a −3 dBFS coherent sine near 262 kHz, Hann window, with the thermal-noise source on (`make plots`, model characterised from the extracted core).
+- The model spectrum is the tt model bench's standard run: 512 settling clocks, then 16384 clocks of a −3 dBFS coherent sine near 262 kHz, Hann window, with the thermal-noise source on (`make plots` on commit c54a1d4, model characterised from the extracted core, 64.9 dB).
 - SNDR against input level comes from `make sweeps` (`doc/sweeps.md`, model). The quantizer has a dead zone of ±0.1 V at vq, so below about −54 dBFS the input and the noise no longer reach a threshold and the codes stay 0 (at −60 dBFS every code is 0 at every corner). At 0 dBFS the loop overloads and SNDR falls to 46 to 49 dB.
-- The loop-gain plot is the tt loop bench on the extracted `ctdsm_core_open` with its two-injection probe at the open joint. Two crossings are shown and must not be confused. The loop gain T crosses 0 dB at 147 MHz with 70.9° of phase margin, the figure of the pm_diff row. The opamp's loaded gain vo/vg crosses unity at 259 MHz, the figure of the ugb row. T also crosses 0 dB near 0.5 and 0.6 MHz on either side of the resonance, where the feedback factor is zero, and no margin is taken there.
+- The loop-gain plot is the tt loop bench on the extracted `ctdsm_core_open` with its two-injection probe at the open joint. Two crossings are shown and must not be confused. The loop gain T crosses 0 dB at 153 MHz with 66.8° of phase margin, the figure of the pm_diff row. The opamp's loaded gain vo/vg crosses unity at 261 MHz, the figure of the ugb row (`make plots` on commit c54a1d4). T also crosses 0 dB near 0.5 and 0.6 MHz on either side of the resonance, where the feedback factor is zero, and no margin is taken there.
 
 ## Limits and known issues
 
-- The stretch row for SNDR (66 dB) is not met. The model reads 63.7 to 65.1 dB at −3 dBFS over the corners, and at tt 64.7 dB with its noise switched off, so quantization and the resonator's finite Q set it rather than thermal noise.
-- The loaded UGB of vo/vg (211 to 343 MHz) is below the plan's 300 MHz budget at tt and ff_hot, because the drawn banks load the outputs. The ugb row (at least 100 MHz) is met.
-- At ss_cold the switched bank units reach vg, vx and vo through about 0.5 MΩ of transmission gate, because the gates pass VCM from a 1.71 V supply at −20 °C. The switched units then fall away above about 3 MHz. In the band they still carry 98 % of their current and the resonator meets its rows, but the crossing of slow, cold devices with low passives, where every bit is switched in, needs a code past 15 (`doc/crossings.md`).
-- At ff, 1.89 V and 85 °C the comparator's characterisation deck made one wrong decision at 1 mV of overdrive (`doc/crossings.md`).
-- The DAC's VCM switch (388 Ω at ss_cold) and the pulse area of each DAC side (0.73 % at ss_cold) miss their plan budgets. The differential pulse area is within 0.21 %.
-- Thermal noise is an estimate. It is the input-referred density of a .noise run of the extracted core with the DAC held (79.5 nV/√Hz at tt, −74.5 dBFS in the band), applied in the model as white noise. The sampled noise of the comparators and the DAC's switch noise are not in it.
-- The model's opamp is two poles and a zero, which follows the loaded gain only to about 30 % rms from 10 kHz to 2 GHz. The characterisation scales C3 and C2 (by −0.3 % at tt and −3.7 % at ss_cold) so that the model resonates at the transistors' f0 and Q, and the agreement bench compares the two on the function stimulus.
+- The stretch row for SNDR (66 dB) is not met. The model reads 63.3, 65.4 and 63.1 dB at −3 dBFS at tt, ss_cold and ff_hot, the lowest of three tones (clean-clone CI run of b35f727). Four 4096-clock transistor records agree with the model within 0.2 dB in the mean (`doc/long.md`), so the loop, not the model, sets the figure.
+- The resonator's Q margin is thin. ff_hot reads Q 10.03 against the project's limit of 10, and the most nearly cancelled of the ss_cold mismatch samples reads 438, because the finite-bandwidth share of the cancellation follows the loaded UGB over the corners.
+- The loaded UGB of vo/vg (221 to 382 MHz) is below the plan's 300 MHz budget at tt and ff_hot, because the lvt bank switches and their wiring load the outputs. The ugb row (at least 100 MHz) is met.
+- The bank switches are sized for an RC corner of about 210 MHz (C3) and 34 MHz (C2) at ss_cold, against the plan's 500 MHz for C3, because the lvt switch at mid-rail reads ten times the plan's resistance and wider switches cost the loop its phase margin at the highest code. bank_c2 reads up to 6.1 % less at 10 MHz than at 10 kHz at ss_cold.
+- The DAC's VCM switch (388 Ω at ss_cold) misses its plan budget. The side areas are within 0.27 % at every corner and crossing with the estimated wire loads.
+- The comparators, the DAC, the input mux and the nets between blocks carry estimated wire loads until they are drawn. The comparator's threshold filter is sized against the characterisation deck's model of the opamp output.
+- Thermal noise is an estimate. It is the input-referred density of a .noise run of the extracted core with the DAC held (−74.8 dBFS in the band at tt), applied in the model as white noise. The sampled noise of the comparators and the DAC's switch noise are not in it.
+- `ctdsm_core` is 0.133 mm², against the plan's 0.10 mm² target.
 - `signoff/pending` lists every open item with its figures.
