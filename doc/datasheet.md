@@ -21,7 +21,7 @@ The resonator realises L(s) = (a1 s + a0)/(s² + ω0²) with a1·Ts = 2.276, a0�
 | vdd, vss | supply | 1.71 to 1.89 V |
 | inp, inn | input | signal, 1.2 Vpp differential full scale (mean code ±1) around VCM |
 | tstp, tstn | input | tester DC level, selected by test |
-| test | input | asynchronous; high selects tstp/tstn in the input mux and a rising edge starts a test-mode sum |
+| test | input | asynchronous; high selects tstp/tstn in the input mux, and a rising edge, or the release of rst_n while test is high, starts a test-mode sum |
 | clk | input | 64 MHz, rising edge decides, low time exactly Ts/2 between 50 % crossings (the DAC pulse width) |
 | rst_n | input | asynchronous active-low reset of the test-mode logic, released synchronously |
 | vcm, vrefp, vrefn | reference | 0.9, 1.5 and 0.3 V |
@@ -109,6 +109,8 @@ We number the rising edges from edge 0, the first after which the second test fl
 | 65 to 1088 | up − dn of each code added into a 12-bit two's-complement sum (up with dn counts 0) |
 | after 1090 to 1101 | frame high for exactly 12 clocks, sdo carries the sum MSB first; sample sdo on the falling edge |
 | then | the logic waits for test to be low before a new rising edge is accepted |
+
+Releasing rst_n while test is high also starts a measurement, because the test synchroniser restarts from low.
 
 sdo and frame are registered and low outside the frame. The tester applies −0.5, 0 and +0.5 of full scale (tstp − tstn = −0.3, 0 and +0.3 V) and reads the sums S−, S0 and S+. The offset is S0/1024 of full scale and is not trimmed, and the gain is (S+ − S−)/1024, 1 for an ideal modulator.
 

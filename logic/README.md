@@ -21,7 +21,7 @@ We number the rising edges of clk from edge 0, the edge after which the second t
 - The codes decided at edges 1 to 64 are skipped while the mux and the loop settle.
 - The codes decided at edges 65 to 1088 (1024 clocks) are summed into a 12-bit two's-complement register, which is cleared when the measurement starts.
 - frame is high after edges 1090 to 1101 (exactly 12 clocks). sdo carries bit 11 first and should be sampled on the falling edge while frame is high.
-- The logic then waits for test to be low before a new rising edge is accepted. The same holds after reset, so test held high through reset starts nothing.
+- The logic then waits for test to be low before a new rising edge is accepted. Releasing rst_n while test is high also starts a measurement, because the test synchroniser restarts from low.
 
 In the logic bench (`python -m ctdsm.logic bench`, the model with the plan's values) the three levels give sums of −507, 0 and +507. The transistor modulator with the extracted core gives the same sums at tt (`make testmode`, `doc/testmode.md`).
 
